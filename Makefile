@@ -25,7 +25,7 @@ powerup: netlists
 	@grep -q 'vref_v=' build/powerup.$(CORNER).txt
 
 meas-test:
-	tclsh tests/meas/all.tcl
+	tclsh tests/all.tcl
 
 signoff: netlists
 	signoff run $(CONFIG)

@@ -8,7 +8,7 @@ tcltest::configure {*}$argv
 set narrowed [expr {[tcltest::match] ne "*" || [llength [tcltest::skip]] > 0}]
 
 set files {}
-foreach file [lsort [glob -nocomplain -directory $folder *.test]] {
+foreach file [lsort [glob -nocomplain -directory $folder */*.test]] {
     set tail [file tail $file]
     set wanted 0
     foreach pattern [tcltest::matchFiles] {
@@ -40,7 +40,7 @@ set summary [join {
 } ""]
 
 foreach file $files {
-    set tail [file tail $file]
+    set tail [file join [file tail [file dirname $file]] [file tail $file]]
     puts $tail
     flush stdout
     set counts {}

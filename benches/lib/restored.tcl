@@ -1,0 +1,95 @@
+# kit resistor models with the res_xhigh_po body temperature coefficient restored
+namespace eval restored {
+    variable kit_file models_resistors.spice
+    variable copy_file models_resistors_restored.spice
+}
+
+proc restored::read_file {path} {
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
+}
+
+proc restored::write_file {path text} {
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+# ngspice takes the body as a behavioural resistor and ignores the tc1 and tc2 of
+# its model card, so the copy multiplies the body expression by them instead
+proc restored::models {source target} {
+    if {![file readable $source]} {
+        error "restored: no resistor models at $source"
+    }
+    set lines [split [read_file $source] \n]
+
+    set first [lsearch -regexp $lines {^\.subckt\s+sky130_fd_pr__res_xhigh_po\s}]
+    set last [lsearch -regexp $lines {^\.ends\s+sky130_fd_pr__res_xhigh_po\s*$}]
+    if {$first < 0 || $last < $first} {
+        error "restored: no sky130_fd_pr__res_xhigh_po subcircuit in $source"
+    }
+
+    set card {}
+    set body {}
+    for {set index $first} {$index <= $last} {incr index} {
+        set line [lindex $lines $index]
+        if {[regexp {^\.model\s+resbody\s+r\s+tc1\s*=\s*(\{[^\}]*\}|\S+)\s+tc2\s*=\s*(\{[^\}]*\}|\S+)\s+tnom\s*=\s*(\S+)\s*$} $line -> tc1 tc2 tnom]} {
+            lappend card [list [string trim $tc1 \{\}] [string trim $tc2 \{\}] $tnom]
+        }
+        if {[regexp {^rbody\s+t1\s+t2\s+resbody\s+r\s*=\s*\{} $line]} {
+            lappend body $index
+        }
+    }
+    if {[llength $card] != 1} {
+        error "restored: expected one resbody model card in sky130_fd_pr__res_xhigh_po of $source, found [llength $card]"
+    }
+    if {[llength $body] != 1} {
+        error "restored: expected one rbody line in sky130_fd_pr__res_xhigh_po of $source, found [llength $body]"
+    }
+
+    lassign [lindex $card 0] tc1 tc2 tnom
+    set delta "(temper-($tnom))"
+    set factor "(1+($tc1)*$delta+($tc2)*$delta*$delta)"
+    set index [lindex $body 0]
+    set line [lindex $lines $index]
+    regsub {\{} $line "\{$factor*" line
+    lset lines $index $line
+
+    write_file $target [join $lines \n]
+    return $target
+}
+
+# text of a header or deck with its include of the kit's resistor models pointed at
+# a restored copy written into folder
+proc restored::header {text folder} {
+    variable kit_file
+    variable copy_file
+    set pattern "(?m)^\\.include\\s+\"?(\[^\"\\n\]*/$kit_file)\"?\\s*$"
+    set found [regexp -all -inline $pattern $text]
+    if {[llength $found] != 2} {
+        error "restored: expected one .include of $kit_file, found [expr {[llength $found] / 2}]"
+    }
+    set source [lindex $found 1]
+    set target [file join [file normalize $folder] $copy_file]
+    models $source $target
+    regsub $pattern $text ".include \"$target\"" text
+    return $text
+}
+
+# tclsh benches/lib/restored.tcl IN OUT: a copy of deck IN on the restored models,
+# written to OUT with the model copy beside it
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[llength $argv] != 2} {
+        puts stderr "usage: tclsh [info script] IN OUT"
+        exit 2
+    }
+    lassign $argv in out
+    if {[catch {
+        restored::write_file $out [restored::header [restored::read_file $in] [file dirname $out]]
+    } message]} {
+        puts stderr $message
+        exit 1
+    }
+}
