@@ -84,6 +84,14 @@ signoff/aroref.toml` runs every bench at the tt, slow and fast corners and holds
 figure to the specification. Only a run whose last line is SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
 
+signoff runs ngspice with a start-up file that holds `set num_threads=1`, `set
+ng_nomodcheck`, `set norefvalue`, `set numdgt=10` and `set ngbehavior=hsa`, with the
+project's root in `sourcepath`. A deck run by hand from a run folder under build/signoff/
+needs the same lines in a .spiceinit. The netlists settle alike with and without
+`ngbehavior=hsa` (0.799439 V at tt in both modes): every device is drawn with one finger,
+because in HSPICE compatibility mode ngspice picks the model bin of a multi-finger device
+by its finger width and otherwise by its total width (doc/notes/ngspice-compatibility-mode.md).
+
 ## Layout of the project
 
 | Path | Contents |
