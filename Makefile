@@ -4,7 +4,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CONFIG := signoff/aroref.toml
 CORNER ?= tt
 
-.PHONY: all netlists powerup test meas-test signoff pending clean
+.PHONY: all netlists layout layout-png powerup test meas-test signoff pending clean
 
 all: powerup
 
@@ -19,6 +19,19 @@ build/%.spice: xschem/%.sch xschem/%.sym
 	  --tcl 'set top_is_subckt 1; set undo_type memory; append XSCHEM_LIBRARY_PATH :$(CURDIR)/xschem' \
 	  -o $(CURDIR)/build -N $*.spice $(CURDIR)/$<
 	@grep -q '^\.subckt $* ' $@ || { echo "no .subckt $* in $@"; rm -f $@; exit 1; }
+
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+# the script writes the GDS last, so a Tcl error leaves none
+layout:
+	@mkdir -p build
+	rm -f build/aroref_core.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/aroref_core.tcl </dev/null >build/aroref_core.magic.log 2>&1
+	@test -s build/aroref_core.gds || { echo "no build/aroref_core.gds, see build/aroref_core.magic.log"; exit 1; }
+	@grep 'aroref_core:' build/aroref_core.magic.log
+
+layout-png: layout
+	$(PYTHON_EXE) layout/plot_core.py build/aroref_core.gds doc/aroref_core.png
 
 powerup: netlists
 	signoff sim $(CONFIG) powerup --corner $(CORNER) | tee build/powerup.$(CORNER).txt

@@ -429,40 +429,3 @@ N 3650 30 3650 50 {}
 C {devices/lab_pin.sym} 3650 50 0 1 {name=l51 sig_type=std_logic lab=TAIL}
 N 3650 0 3770 0 {}
 C {devices/lab_pin.sym} 3770 0 0 1 {name=l52 sig_type=std_logic lab=VSS}
-T {estimated wire loads (core not drawn yet)} 2750 300 0 0 0.3 0.3 {}
-C {devices/capa.sym} 2850 450 0 0 {name=cwa
-m=1
-value=15f
-footprint=1206
-device="ceramic capacitor"
-}
-N 2850 420 2850 400 {}
-C {devices/lab_pin.sym} 2850 400 0 1 {name=l53 sig_type=std_logic lab=A}
-N 2850 480 2850 500 {}
-C {devices/lab_pin.sym} 2850 500 0 1 {name=l54 sig_type=std_logic lab=VSS}
-T {estimated
-wire load} 2870 530 0 0 0.25 0.25 {}
-C {devices/capa.sym} 3070 450 0 0 {name=cwb
-m=1
-value=15f
-footprint=1206
-device="ceramic capacitor"
-}
-N 3070 420 3070 400 {}
-C {devices/lab_pin.sym} 3070 400 0 1 {name=l55 sig_type=std_logic lab=B}
-N 3070 480 3070 500 {}
-C {devices/lab_pin.sym} 3070 500 0 1 {name=l56 sig_type=std_logic lab=VSS}
-T {estimated
-wire load} 3090 530 0 0 0.25 0.25 {}
-C {devices/capa.sym} 3290 450 0 0 {name=cwz
-m=1
-value=20f
-footprint=1206
-device="ceramic capacitor"
-}
-N 3290 420 3290 400 {}
-C {devices/lab_pin.sym} 3290 400 0 1 {name=l57 sig_type=std_logic lab=Z}
-N 3290 480 3290 500 {}
-C {devices/lab_pin.sym} 3290 500 0 1 {name=l58 sig_type=std_logic lab=VSS}
-T {estimated
-wire load} 3310 530 0 0 0.25 0.25 {}
