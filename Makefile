@@ -4,7 +4,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CONFIG := signoff/aroref.toml
 CORNER ?= tt
 
-.PHONY: all netlists layout layout-png powerup test meas-test signoff pending clean
+.PHONY: all netlists layout layout-png powerup test meas-test signoff crossings pending clean
 
 all: powerup
 
@@ -40,8 +40,24 @@ powerup: netlists
 meas-test:
 	tclsh tests/all.tcl
 
-signoff: netlists
+signoff: netlists layout
+	signoff run signoff/aroref_core.toml
 	signoff run $(CONFIG)
+
+# crossings of the specification's ranges, recorded in doc/crossings.md
+CROSSINGS := ss_low_rc ff_high_rc ff_low_supply sf_cold fs_cold
+CROSSING_BENCHES := powerup startup loop_ptat loop_ctat trim
+JOBS ?= 4
+
+crossings: netlists layout
+	@mkdir -p build/crossings
+	for bench in $(CROSSING_BENCHES); do \
+	  for corner in $(CROSSINGS); do \
+	    signoff sim records/crossings.toml $$bench --corner $$corner -j $(JOBS) --samples 0 \
+	      > build/crossings/$$bench.$$corner.txt 2>&1 || exit 1; \
+	  done; \
+	done
+	grep -h '^row' build/crossings/*.txt
 
 pending:
 	@echo "signoff/pending:"; cat signoff/pending
