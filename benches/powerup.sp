@@ -20,6 +20,11 @@ if started = 1
   let tol = 1.6m
   source benches/meas/settle.ctl
   echo "wake_us = $&settle_us"
+
+  let peak_from = 0
+  let peak_to = 80u
+  source benches/meas/peak.ctl
+  echo "vref_peak_v = $&peak_v"
 end
 .endc
 .end

@@ -355,5 +355,55 @@ test interference-no-tmax {a missing tmax fails} -body {
     broken interference_no_tmax.sp shift_mv
 } -result 1
 
+# peak
+test peak-window {largest value from 2 to 8 us, not the 1.5 V dip nor the spikes outside} -body {
+    figure peak_window.sp peak_v
+} -match near -result {1.1 1e-6}
+
+test peak-late-window {a window after the end of the run fails} -body {
+    broken peak_late_window.sp peak_v
+} -result 1
+
+test peak-late-window-values {the late window keeps no value from the first} -body {
+    dict get [spice peak_late_window.sp] values peak_v
+} -result {1.1 {}}
+
+test peak-reversed-window {peak_from after peak_to fails} -body {
+    broken peak_reversed_window.sp peak_v
+} -result 1
+
+test peak-no-from {a missing peak_from fails} -body {
+    broken peak_no_from.sp peak_v
+} -result 1
+
+test peak-no-to {a missing peak_to fails} -body {
+    broken peak_no_to.sp peak_v
+} -result 1
+
+test peak-no-node {sig from a missing node fails} -body {
+    broken peak_no_node.sp peak_v
+} -result 1
+
+# worse
+test worse-second {3 then 5 gives 5} -body {
+    figure worse_second.sp worse
+} -match near -result {5 1e-9}
+
+test worse-first {5 then 3 gives 5} -body {
+    figure worse_first.sp worse
+} -match near -result {5 1e-9}
+
+test worse-negative {-7 then -2 gives -2} -body {
+    figure worse_negative.sp worse
+} -match near -result {-2 1e-9}
+
+test worse-no-first {a missing worse_first fails} -body {
+    broken worse_no_first.sp worse
+} -result 1
+
+test worse-no-second {a missing worse_second fails} -body {
+    broken worse_no_second.sp worse
+} -result 1
+
 file delete -force $scratch
 cleanupTests
