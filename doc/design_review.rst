@@ -97,3 +97,68 @@ files during the review and were not simulated.
        otherwise. The supply rejection is taken from a transient staircase, never from a
        DC sweep.
      - every bench, and the planted fault start_kick_never_fires on row startup
+
+Review of the first cut
+-----------------------
+
+The first cut was read as netlists and traces once it met every row on the schematic,
+and the changed plan was then checked against the specification. The cases below were
+simulated, some on the kit's resistor models with the body coefficient of res_xhigh_po
+restored (benches/lib/restored.tcl).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 9 33 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+@RV1@
+@RV2@
+   * - RV3
+     - The wake_pd deck of the slow corner at 85 C settled at 0.840 V in ngspice without
+       ``ngbehavior=hsa`` and at 0.795 V with it. The trim reference diode xdt was one
+       device of 20 fingers, which ngspice bins by finger width in HSPICE compatibility
+       mode and by total width otherwise.
+     - minor
+     - xdt is drawn as twenty separate unit devices, every device of the macro has one
+       finger, and the README states the ngspice settings that signoff uses.
+     - doc/notes/ngspice-compatibility-mode.md (0.799439 V at tt in both modes) and the
+       README
+   * - RV4
+     - The figures are reduced by ngspice control scripts (benches/meas/\*.ctl), while
+       the specification asks for measurement scripts in Tcl with tcltest tests.
+     - minor
+     - Each measurement becomes a Tcl procedure with its tests. This is later work.
+     - later work, listed in signoff/pending
+   * - RV5
+     - A model that carries the kit's resistor coefficient is up to 2.7 mV from the
+       macro as ngspice simulates it (tt, code 32, 85 C), against the 1 mV of
+       model_agreement.
+     - serious
+     - The model's resistor coefficient is a parameter, fitted on signoff's own header
+       for model_agreement and from a one-segment run on the restored models for the
+       restored curves. This is later work.
+     - later work: row model_agreement and the model bench's agreement on the restored
+       header, listed in signoff/pending
+   * - RV6
+     - The trim-yield estimate needs each error term's sigma and temperature shape, which
+       no other bench may supply and which one VREF sigma cannot separate.
+     - serious
+     - The model bench takes each sigma from the kit's mismatch coefficients and the
+       device areas of the netlist. This is later work.
+     - later work: the model bench's yield figures, compared with the recorded
+       trimmed-mismatch run, listed in signoff/pending
+   * - RV7
+     - A core with one Q2 unit left off E2 balances at 2.09 uA at tt, inside any honest
+       span of the core row, and every bench probes E2, which an extraction would leave
+       unnamed unless it is labelled.
+     - minor
+     - The core row spans 1.3 to 4.0 uA, E2 is labelled on metal in
+       layout/aroref_core.tcl, and the layout fault q2_emitter_off_e2 (one Q2 emitter
+       left off E2) is listed on lvs.
+     - row core_ptat_current (1.635, 2.230 and 3.136 uA at slow, tt and fast, extracted),
+       fault q2_emitter_off_e2 caught by lvs, and the start check of every bench on the
+       extracted core
