@@ -2,6 +2,9 @@
 namespace eval restored {
     variable kit_file models_resistors.spice
     variable copy_file models_resistors_restored.spice
+
+    # ngspice mostly reports trouble in its log and still exits 0, so the log is searched
+    variable trouble {(?i)^\s*(error|fatal)\M|error:|failed!|aborted|timestep too small|no such|not available or has zero length|unable to open|^\s*cannot\M|can't evaluate}
 }
 
 proc restored::read_file {path} {
@@ -76,6 +79,72 @@ proc restored::header {text folder} {
     models $source $target
     regsub $pattern $text ".include \"$target\"" text
     return $text
+}
+
+# a deck as signoff composes it: title, header, leaf cells, the deck's own lines, and
+# the header's parameters again so that the deck cannot override them
+proc restored::deck {deck header netlist} {
+    set lines [split [string trimright $deck] \n]
+    if {[llength $lines] < 2 || ![regexp {^\s*\.end\s*$} [lindex $lines end]]} {
+        error "restored: the deck does not end with .end"
+    }
+    set title [lindex $lines 0]
+    if {[regexp {^\s*\.} $title]} {
+        error "restored: the deck has no title line"
+    }
+    set parameters [regexp -all -inline -line {^\.param\s.*$} $header]
+    return [join [list $title [string trimright $header] ".include \"$netlist\"" \
+        {*}[lrange $lines 1 end-1] {*}$parameters .end ""] \n]
+}
+
+# runs a deck in its own folder and returns its log
+proc restored::simulate {path} {
+    variable trouble
+    global env
+    if {![info exists env(SPICE_USERINIT_DIR)]
+            || ![file readable [file join $env(SPICE_USERINIT_DIR) .spiceinit]]} {
+        error "restored: SPICE_USERINIT_DIR holds no .spiceinit"
+    }
+    set folder [file dirname [file normalize $path]]
+    set log [file join $folder run.log]
+    set here [pwd]
+    cd $folder
+    set status [catch {exec ngspice -b [file tail $path] >& $log} message options]
+    cd $here
+    if {$status && [lindex [dict get $options -errorcode] 0] ne "CHILDSTATUS"} {
+        error "restored: ngspice did not run: $message"
+    }
+    set text [read_file $log]
+    if {$status} {
+        error "restored: ngspice exited with [lindex [dict get $options -errorcode] 2], see $log"
+    }
+    foreach line [split $text \n] {
+        if {[regexp $trouble $line]} {
+            error "restored: ngspice reported \"[string trim $line]\", see $log"
+        }
+    }
+    return $text
+}
+
+# name and value of every line of the log that prints one of names, in order
+proc restored::figures {log names} {
+    set found {}
+    foreach name $names {
+        if {![regexp {^[A-Za-z_]\w*$} $name]} {
+            error "restored: $name is no figure name"
+        }
+        set values [regexp -all -inline -line "^\\s*$name\\s*=\\s*(\\S*)\\s*$" $log]
+        if {$values eq {}} {
+            error "restored: no figure $name in the log"
+        }
+        foreach {line value} $values {
+            if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]} {
+                error "restored: figure $name reads \"$value\""
+            }
+            lappend found $name $value
+        }
+    }
+    return $found
 }
 
 # tclsh benches/lib/restored.tcl IN OUT: a copy of deck IN on the restored models,

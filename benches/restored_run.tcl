@@ -1,0 +1,31 @@
+source [file join [file dirname [info script]] lib restored.tcl]
+
+if {[llength $argv] < 2} {
+    puts stderr "usage: tclsh [info script] DECK FIGURE..."
+    exit 2
+}
+set figures [lassign $argv deck]
+
+if {[catch {
+    foreach name {SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR} {
+        if {![info exists env($name)]} {
+            error "restored: $name is not set"
+        }
+    }
+    set folder $env(SIGNOFF_DIR)
+
+    # header on the restored models, then the deck around it
+    set header [restored::header [restored::read_file $env(SIGNOFF_HEADER)] $folder]
+    set text [restored::deck [restored::read_file $deck] $header $env(SIGNOFF_NETLIST)]
+    set path [file join $folder run.sp]
+    restored::write_file $path $text
+
+    set found [restored::figures [restored::simulate $path] $figures]
+} message]} {
+    puts stderr $message
+    exit 1
+}
+
+foreach {name value} $found {
+    puts "$name = $value"
+}
