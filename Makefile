@@ -4,7 +4,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CONFIG := signoff/aroref.toml
 CORNER ?= tt
 
-.PHONY: all netlists powerup test meas-test signoff pending clean
+.PHONY: all netlists powerup test meas-test signoff pending trimmed-mismatch clean
 
 all: powerup
 
@@ -29,6 +29,15 @@ meas-test:
 
 signoff: netlists
 	signoff run $(CONFIG)
+
+# outside CI: a failed sample is recorded in the results, so a failing signoff sim
+# does not stop the target
+MISMATCH_SIM := signoff sim $(CONFIG) tempco_rtc --corner tt --at vdd=1.8 --samples 20 -j 3
+
+trimmed-mismatch: netlists
+	-$(MISMATCH_SIM) > build/trimmed_mismatch.log 2>&1
+	tclsh benches/trimmed_mismatch.tcl build/signoff/aroref.sim.tempco_rtc/spec 20 \
+	  doc/trimmed_mismatch.md "$(MISMATCH_SIM)"
 
 pending:
 	@echo "signoff/pending:"; cat signoff/pending
