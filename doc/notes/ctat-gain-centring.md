@@ -63,6 +63,17 @@ trim error of 0.71 mV at code 31, and for current 21.6 uA active and 0.21 nA in
 power-down. The stretch row tempco_typical (25 ppm/C at tt as simulated) is missed at
 26.0 ppm/C, while tempco_resistor_tc_typical is met at 21.1 ppm/C.
 
+## Mismatch
+
+Centring g places the nominal part between the two resistor models, so on the restored
+models the nominal tilt stays at +1.7 mV at tt. A mismatch sample whose untrimmed VREF
+is low gets a higher code, and the constant error that the code search trims out adds
+further positive tilt. In the recorded run of `make trimmed-mismatch` (20 samples at
+tt and 1.8 V, results in Trimmed mismatch run) 14 of 20 samples are at
+most 50 ppm/C. Every sample at code 32 or above (nominal code 30) is over the limit, up
+to 111.4 ppm/C at code 42, and so is one sample at code 30 (57.5 ppm/C). The width of xpc
+cannot mend that spread, which comes from the constant errors themselves.
+
 ## Restored-model runs
 
 The deck that tempco_rtc writes into its run folder was compared with the run.sp that
