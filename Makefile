@@ -4,7 +4,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CONFIG := signoff/aroref.toml
 CORNER ?= tt
 
-.PHONY: all netlists layout layout-png powerup test meas-test signoff crossings pending clean
+.PHONY: all netlists layout layout-png powerup test meas-test signoff crossings trimmed-mismatch pending clean
 
 all: powerup
 
@@ -58,6 +58,15 @@ crossings: netlists layout
 	  done; \
 	done
 	grep -h '^row' build/crossings/*.txt
+
+# outside CI: a failed sample is recorded in the results, so a failing signoff sim
+# does not stop the target
+MISMATCH_SIM := signoff sim $(CONFIG) tempco_rtc --corner tt --at vdd=1.8 --samples 20 -j 3
+
+trimmed-mismatch: netlists layout
+	-$(MISMATCH_SIM) > build/trimmed_mismatch.log 2>&1
+	tclsh benches/trimmed_mismatch.tcl build/signoff/aroref.sim.tempco_rtc/spec 20 \
+	  doc/trimmed_mismatch.md "$(MISMATCH_SIM)"
 
 pending:
 	@echo "signoff/pending:"; cat signoff/pending
