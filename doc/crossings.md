@@ -1,0 +1,46 @@
+# Crossing runs
+
+The shortest bench of each block was run once at the crossings of the specification's
+ranges, outside CI, by `make crossings JOBS=2` (records/crossings.toml, which includes
+the locked limits and adds the five corners below). Every row that these benches print
+is held to its limit at each crossing, and every figure below is the worst over the
+temperatures that the row names. The core is the extracted layout and the other five
+cells are the schematic netlists, with the start-up rework and the CTAT output copy of
+W = 20.22 um in place.
+
+| Corner | Process | Resistors and capacitors | Supply (V) | Temperature (C) |
+|---|---|---|---|---|
+| ss_low_rc | ss | low | 1.62 | -20 |
+| ff_high_rc | ff | high | 1.98 | 85 |
+| ff_low_supply | ff | low | 1.62 | 85 |
+| sf_cold | sf | typical | 1.62 | -20 |
+| fs_cold | fs | typical | 1.62 | -20 |
+
+Rows that name their own temperatures (the wake-up, loop and start-up rows at -20 and
+85 C, and trim at 27 C and 1.8 V) were run at those, at the crossing's process, supply,
+resistors and capacitors.
+
+| Row | Limit | ss_low_rc | ff_high_rc | ff_low_supply | sf_cold | fs_cold |
+|---|---|---|---|---|---|---|
+| VREF at code 32 (V) | 0.752 to 0.848 | 0.7989 | 0.8034 | 0.8019 | 0.7977 | 0.8040 |
+| wake-up after the supply ramp (us) | at most 20 | 7.56 | 11.11 | 7.50 | 10.05 | 9.28 |
+| VREF peak after the ramp (V) | | 0.7989 | 0.8045 | 0.8027 | 0.7977 | 0.8166 |
+| start-up on a 1 ms ramp | starts | starts | starts | starts | starts | starts |
+| PTAT loop phase margin (deg) | at least 45 | 56.5 | 67.5 | 53.8 | 63.2 | 58.8 |
+| PTAT loop gain margin (dB) | at least 10 | 18.9 | 15.8 | 20.2 | 17.7 | 19.4 |
+| CTAT loop phase margin (deg) | at least 45 | 70.0 | 67.6 | 71.3 | 70.1 | 72.2 |
+| CTAT loop gain margin (dB) | at least 10 | 14.4 | 13.8 | 14.5 | 14.7 | 14.9 |
+| trim error (mV) | at most 1.6 | 0.61 | 0.29 | 0.52 | 0.0077 | 0.0058 |
+
+Every block works and every row is met at every crossing, so no crossing is added as a
+locked corner. The tightest margins are the PTAT loop phase at ff with 1.62 V and 85 C
+(53.8 deg) and the wake-up after the ramp at ff with high resistance (11.1 us at -20 C).
+
+At sf_cold and fs_cold the code search landed within 8 uV of 0.8 V, which signoff
+first read as a figure lacking its unit prefix. Both values are true, so the trim bench
+lists error_mv in as_printed in both configurations.
+
+A first pass of the same benches, on the schematic netlists of commit 9cff248 (before the
+core was drawn, the start-up rework and the change of the CTAT output copy), also met
+every row. Its slowest case was the wake-up after
+the ramp at sf_cold, 17.0 us at -20 C.
