@@ -4,7 +4,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CONFIG := signoff/aroref.toml
 CORNER ?= tt
 
-.PHONY: all netlists layout layout-png powerup test meas-test signoff crossings trimmed-mismatch pending clean
+.PHONY: all netlists layout layout-png powerup test meas-test signoff crossings wake-restored trimmed-mismatch pending clean
 
 all: powerup
 
@@ -58,6 +58,16 @@ crossings: netlists layout
 	  done; \
 	done
 	grep -h '^row' build/crossings/*.txt
+
+# wake-up at the slow corner on the restored resistor models
+# both benches run even if the first misses, and then the target fails
+wake-restored: netlists layout
+	@mkdir -p build/wake_restored
+	status=0; for bench in wake_pd powerup; do \
+	  signoff sim records/restored.toml $$bench --corner slow -j 2 --samples 0 \
+	    > build/wake_restored/$$bench.txt 2>&1 || status=1; \
+	done; \
+	grep -h '^row' build/wake_restored/*.txt; exit $$status
 
 # outside CI: a failed sample is recorded in the results, so a failing signoff sim
 # does not stop the target

@@ -4,11 +4,11 @@
 
 * the cells of aroref, with xctat alone on vgc_ota
 xcore a b z d1 d2 tail 0 aroref_core
-xamp vdd 0 d1 d2 tail vbn vgp a b kick aroref_amp
+xamp vdd 0 d1 d2 tail vbn vgp a b wake aroref_amp
 xctat vdd 0 a z vbn vgc_ota aroref_ctat
-xbias vdd 0 vgp vbn vbpc pdi pdb aroref_bias
+xbias vdd 0 vgp vbn vbpc pdi pdb wake kick aroref_bias
 xstart vdd 0 pd vgp vgc a vbpc pdi pdb kick aroref_startup
-xmir vdd 0 vgp vgc vbpc a b z vref t0 t1 t2 t3 t4 t5 pdi pdb aroref_mirror
+xmir vdd 0 vgp vgc vbpc a b z vref t0 t1 t2 t3 t4 t5 pdi pdb kick aroref_mirror
 
 * break: 1 V in series towards the loads, then 1 A into the amplifier side
 vbreak vgc vgc_ota dc 0 ac 1

@@ -11,6 +11,8 @@ C {devices/opin.sym} -200 120 0 0 {name=p4 lab=VBN}
 C {devices/opin.sym} -200 160 0 0 {name=p5 lab=VBPC}
 C {devices/ipin.sym} -200 200 0 0 {name=p6 lab=PDI}
 C {devices/ipin.sym} -200 240 0 0 {name=p7 lab=PDB}
+C {devices/opin.sym} -200 280 0 0 {name=p8 lab=WAKE}
+C {devices/ipin.sym} -200 320 0 0 {name=p9 lab=KICK}
 T {VBN seed and diode} 40 -120 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 160 0 0 0 {name=seed
 L=16
@@ -264,3 +266,327 @@ C {devices/lab_pin.sym} 2200 200 0 1 {name=l_fl3_B sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 2200 170 0 1 {name=l_fl3_S sig_type=std_logic lab=FL}
 C {devices/lab_pin.sym} 2200 230 0 1 {name=l_fl3_D sig_type=std_logic lab=VBN}
 T {opens the floor in power-down} 2160 250 0 0 0.25 0.25 {layer=8}
+T {wake latch} 2900 -120 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2980 0 0 0 {name=l1p
+L=4
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2960 0 0 0 {name=l_l1p_G sig_type=std_logic lab=WAKE}
+C {devices/lab_pin.sym} 3000 0 0 1 {name=l_l1p_B sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 3000 -30 0 1 {name=l_l1p_S sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 3000 30 0 1 {name=l_l1p_D sig_type=std_logic lab=WAKEB}
+C {sky130_fd_pr/nfet_01v8.sym} 2980 240 0 0 {name=l1n
+L=4
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2960 240 0 0 {name=l_l1n_G sig_type=std_logic lab=WAKE}
+C {devices/lab_pin.sym} 3000 240 0 1 {name=l_l1n_B sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 3000 210 0 1 {name=l_l1n_D sig_type=std_logic lab=WAKEB}
+C {devices/lab_pin.sym} 3000 270 0 1 {name=l_l1n_S sig_type=std_logic lab=VSS}
+T {L=4 keeps both inverters weaker
+than set and rst at every corner} 2960 285 0 0 0.25 0.25 {layer=8}
+C {sky130_fd_pr/pfet_01v8.sym} 3280 0 0 0 {name=l2p
+L=4
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3260 0 0 0 {name=l_l2p_G sig_type=std_logic lab=WAKEB}
+C {devices/lab_pin.sym} 3300 0 0 1 {name=l_l2p_B sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 3300 -30 0 1 {name=l_l2p_S sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 3300 30 0 1 {name=l_l2p_D sig_type=std_logic lab=WAKE}
+C {sky130_fd_pr/nfet_01v8.sym} 3280 240 0 0 {name=l2n
+L=4
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3260 240 0 0 {name=l_l2n_G sig_type=std_logic lab=WAKEB}
+C {devices/lab_pin.sym} 3300 240 0 1 {name=l_l2n_B sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 3300 210 0 1 {name=l_l2n_D sig_type=std_logic lab=WAKE}
+C {devices/lab_pin.sym} 3300 270 0 1 {name=l_l2n_S sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 2980 520 0 0 {name=set
+L=0.5
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2960 520 0 0 {name=l_set_G sig_type=std_logic lab=PDI}
+C {devices/lab_pin.sym} 3000 520 0 1 {name=l_set_B sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 3000 490 0 1 {name=l_set_D sig_type=std_logic lab=WAKEB}
+C {devices/lab_pin.sym} 3000 550 0 1 {name=l_set_S sig_type=std_logic lab=VSS}
+T {sets the latch in power-down} 2960 565 0 0 0.25 0.25 {layer=8}
+C {sky130_fd_pr/nfet_01v8.sym} 3280 520 0 0 {name=set2
+L=0.5
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3260 520 0 0 {name=l_set2_G sig_type=std_logic lab=KICK}
+C {devices/lab_pin.sym} 3300 520 0 1 {name=l_set2_B sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 3300 490 0 1 {name=l_set2_D sig_type=std_logic lab=WAKEB}
+C {devices/lab_pin.sym} 3300 550 0 1 {name=l_set2_S sig_type=std_logic lab=VSS}
+T {sets it while no PTAT current is sensed,
+so that a supply ramp with PD low wakes
+the bias too} 3260 565 0 0 0.25 0.25 {layer=8}
+C {sky130_fd_pr/pfet_01v8.sym} 2980 780 0 0 {name=rst
+L=1
+W=4
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2960 780 0 0 {name=l_rst_G sig_type=std_logic lab=TRIP}
+C {devices/lab_pin.sym} 3000 780 0 1 {name=l_rst_B sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 3000 750 0 1 {name=l_rst_S sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 3000 810 0 1 {name=l_rst_D sig_type=std_logic lab=WAKEB}
+T {clears it at the trip} 2960 825 0 0 0.25 0.25 {layer=8}
+T {VBN trip} 3640 -120 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3720 0 0 0 {name=tu0
+L=1
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3700 0 0 0 {name=l_tu0_G sig_type=std_logic lab=WAKEB}
+C {devices/lab_pin.sym} 3740 0 0 1 {name=l_tu0_B sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 3740 -30 0 1 {name=l_tu0_S sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 3740 30 0 1 {name=l_tu0_D sig_type=std_logic lab=T1}
+T {the trip draws current only
+while the latch is set} 3700 45 0 0 0.25 0.25 {layer=8}
+C {sky130_fd_pr/pfet_01v8.sym} 3720 940 0 0 {name=tp
+L=1
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3700 940 0 0 {name=l_tp_G sig_type=std_logic lab=PDB}
+C {devices/lab_pin.sym} 3740 940 0 1 {name=l_tp_B sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 3740 910 0 1 {name=l_tp_S sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 3740 970 0 1 {name=l_tp_D sig_type=std_logic lab=TRIP}
+T {holds TRIP high in power-down, so that rst
+cannot clear the latch after a short pulse} 3700 985 0 0 0.25 0.25 {layer=8}
+C {sky130_fd_pr/pfet_01v8.sym} 3720 240 0 0 {name=tu1
+L=20
+W=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3700 240 0 0 {name=l_tu1_G sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 3740 240 0 1 {name=l_tu1_B sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 3740 210 0 1 {name=l_tu1_S sig_type=std_logic lab=T1}
+C {devices/lab_pin.sym} 3740 270 0 1 {name=l_tu1_D sig_type=std_logic lab=T2}
+C {sky130_fd_pr/pfet_01v8.sym} 3720 440 0 0 {name=tu2
+L=20
+W=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3700 440 0 0 {name=l_tu2_G sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 3740 440 0 1 {name=l_tu2_B sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 3740 410 0 1 {name=l_tu2_S sig_type=std_logic lab=T2}
+C {devices/lab_pin.sym} 3740 470 0 1 {name=l_tu2_D sig_type=std_logic lab=TRIP}
+T {trip reference, 0.18 to 0.49 uA} 3700 485 0 0 0.25 0.25 {layer=8}
+C {sky130_fd_pr/nfet_01v8.sym} 3720 680 0 0 {name=td
+L=20
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3700 680 0 0 {name=l_td_G sig_type=std_logic lab=VBN}
+C {devices/lab_pin.sym} 3740 680 0 1 {name=l_td_B sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 3740 650 0 1 {name=l_td_D sig_type=std_logic lab=TRIP}
+C {devices/lab_pin.sym} 3740 710 0 1 {name=l_td_S sig_type=std_logic lab=VSS}
+T {a fifth of the density of nd, so TRIP
+falls once VBN is above its final value} 3700 725 0 0 0.25 0.25 {layer=8}
+T {bias wake} 4080 -120 0 0 0.4 0.4 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4160 0 0 0 {name=wk
+L=1
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 4140 0 0 0 {name=l_wk_G sig_type=std_logic lab=WAKE}
+C {devices/lab_pin.sym} 4180 0 0 1 {name=l_wk_B sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 4180 -30 0 1 {name=l_wk_D sig_type=std_logic lab=VBPC}
+C {devices/lab_pin.sym} 4180 30 0 1 {name=l_wk_S sig_type=std_logic lab=WS}
+T {VBPC to VSS while the latch is set,
+so every cascode conducts with the kick} 4140 45 0 0 0.25 0.25 {layer=8}
+C {sky130_fd_pr/nfet_01v8.sym} 4160 240 0 0 {name=wk2
+L=1
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 4140 240 0 0 {name=l_wk2_G sig_type=std_logic lab=PDB}
+C {devices/lab_pin.sym} 4180 240 0 1 {name=l_wk2_B sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 4180 210 0 1 {name=l_wk2_D sig_type=std_logic lab=WS}
+C {devices/lab_pin.sym} 4180 270 0 1 {name=l_wk2_S sig_type=std_logic lab=VSS}
+T {open in power-down} 4140 285 0 0 0.25 0.25 {layer=8}
+C {sky130_fd_pr/pfet_01v8.sym} 4160 480 0 0 {name=wp
+L=1
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 4140 480 0 0 {name=l_wp_G sig_type=std_logic lab=WAKEB}
+C {devices/lab_pin.sym} 4180 480 0 1 {name=l_wp_B sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 4180 450 0 1 {name=l_wp_S sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 4180 510 0 1 {name=l_wp_D sig_type=std_logic lab=PUMP}
+T {VBN pump, 6 uA at ss, 1.62 V} 4140 525 0 0 0.25 0.25 {layer=8}
+C {sky130_fd_pr/pfet_01v8.sym} 4160 720 0 0 {name=wp2
+L=1
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 4140 720 0 0 {name=l_wp2_G sig_type=std_logic lab=PDI}
+C {devices/lab_pin.sym} 4180 720 0 1 {name=l_wp2_B sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 4180 690 0 1 {name=l_wp2_S sig_type=std_logic lab=PUMP}
+C {devices/lab_pin.sym} 4180 750 0 1 {name=l_wp2_D sig_type=std_logic lab=VBN}
+T {open in power-down} 4140 765 0 0 0.25 0.25 {layer=8}
+C {devices/capa.sym} 1840 480 0 0 {name=cwt
+m=1
+value=5f
+footprint=1206
+device="ceramic capacitor"}
+C {devices/lab_pin.sym} 1840 450 0 1 {name=l_cwt_P sig_type=std_logic lab=TRIP}
+C {devices/lab_pin.sym} 1840 510 0 1 {name=l_cwt_M sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 1840 680 0 0 {name=cww
+m=1
+value=5f
+footprint=1206
+device="ceramic capacitor"}
+C {devices/lab_pin.sym} 1840 650 0 1 {name=l_cww_P sig_type=std_logic lab=WAKE}
+C {devices/lab_pin.sym} 1840 710 0 1 {name=l_cww_M sig_type=std_logic lab=VSS}

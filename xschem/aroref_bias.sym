@@ -32,5 +32,11 @@ T {PDI} -125 -7 0 0 0.2 0.2 {}
 B 5 -152.5 37.5 -147.5 42.5 {name=PDB dir=in}
 L 7 -150 40 -130 40 {}
 T {PDB} -125 33 0 0 0.2 0.2 {}
+B 5 147.5 57.5 152.5 62.5 {name=WAKE dir=out}
+L 7 130 60 150 60 {}
+T {WAKE} 125 53 0 1 0.2 0.2 {}
+B 5 -152.5 57.5 -147.5 62.5 {name=KICK dir=in}
+L 7 -150 60 -130 60 {}
+T {KICK} -125 53 0 0 0.2 0.2 {}
 T {@symname} -130 110 0 0 0.3 0.3 {}
 T {@name} -130 -110 0 0 0.3 0.3 {}

@@ -29,6 +29,7 @@ B 5 -142.5 37.5 -137.5 42.5 {name=TRIM4 dir=in}
 B 5 -142.5 57.5 -137.5 62.5 {name=TRIM5 dir=in}
 B 5 -142.5 77.5 -137.5 82.5 {name=PDI dir=in}
 B 5 -142.5 97.5 -137.5 102.5 {name=PDB dir=in}
+B 5 -142.5 117.5 -137.5 122.5 {name=KICK dir=in}
 L 4 0 -150 0 -130 {}
 T {VDD} 0 -125 0 0 0.2 0.2 {}
 L 4 0 130 0 150 {}
@@ -63,5 +64,7 @@ L 4 -140 80 -120 80 {}
 T {PDI} -115 74 0 0 0.2 0.2 {}
 L 4 -140 100 -120 100 {}
 T {PDB} -115 94 0 0 0.2 0.2 {}
+L 4 -140 120 -120 120 {}
+T {KICK} -115 114 0 0 0.2 0.2 {}
 T {@symname} -115 -175 0 0 0.3 0.3 {}
 T {@name} 125 -155 0 0 0.25 0.25 {}

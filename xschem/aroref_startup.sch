@@ -176,8 +176,8 @@ N 1340 0 1320 0 {lab=VGP}
 C {devices/lab_pin.sym} 1320 0 0 0 {name=l28 sig_type=std_logic lab=VGP}
 T {0.24 uA copy of I_P} 1320 70 0 0 0.25 0.25 {layer=8}
 C {sky130_fd_pr/pfet_01v8.sym} 1360 240 0 0 {name=sen2
-L=2
-W=2
+L=1
+W=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -193,12 +193,12 @@ N 1380 210 1380 190 {lab=SC}
 C {devices/lab_pin.sym} 1380 190 0 1 {name=l29 sig_type=std_logic lab=SC}
 N 1380 270 1380 290 {lab=SN}
 C {devices/lab_pin.sym} 1380 290 0 1 {name=l30 sig_type=std_logic lab=SN}
-N 1380 240 1430 240 {lab=VDD}
-C {devices/lab_pin.sym} 1430 240 0 1 {name=l31 sig_type=std_logic lab=VDD}
+N 1380 240 1430 240 {lab=SC}
+C {devices/lab_pin.sym} 1430 240 0 1 {name=l31 sig_type=std_logic lab=SC}
 N 1340 240 1320 240 {lab=VBPC}
 C {devices/lab_pin.sym} 1320 240 0 0 {name=l32 sig_type=std_logic lab=VBPC}
-T {cascode, no current
-until VBPC has come down} 1320 310 0 0 0.25 0.25 {layer=8}
+T {cascode, no current until VBPC has come down
+own well at SC, so that sen1 keeps 150 mV at 1.62 V, -20 C} 1320 310 0 0 0.25 0.25 {layer=8}
 C {sky130_fd_pr/nfet_01v8.sym} 1360 480 0 0 {name=snd
 L=4
 W=1
@@ -247,7 +247,7 @@ T {releases only with VA
 above about 0.5 V (DR3)} 1680 310 0 0 0.25 0.25 {layer=8}
 C {sky130_fd_pr/nfet_01v8.sym} 1720 480 0 0 {name=ms
 L=4
-W=8
+W=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -267,8 +267,8 @@ N 1740 480 1790 480 {lab=VSS}
 C {devices/lab_pin.sym} 1790 480 0 1 {name=l43 sig_type=std_logic lab=VSS}
 N 1700 480 1680 480 {lab=SN}
 C {devices/lab_pin.sym} 1680 480 0 0 {name=l44 sig_type=std_logic lab=SN}
-T {8x the sense diode
-beats the pull-up at every corner} 1680 550 0 0 0.25 0.25 {layer=8}
+T {4x the sense diode, so the kick ends
+once I_P passes 2.5x the pull-up current} 1680 550 0 0 0.25 0.25 {layer=8}
 T {weak pull-up of the kick node
 0.1 to 0.3 uA, three L=20 devices
 because the kit bins stop at L=20} 2020 -200 0 0 0.4 0.4 {}
@@ -432,9 +432,29 @@ C {devices/lab_pin.sym} 2630 240 0 1 {name=l71 sig_type=std_logic lab=VSS}
 N 2540 240 2520 240 {lab=K}
 C {devices/lab_pin.sym} 2520 240 0 0 {name=l72 sig_type=std_logic lab=K}
 T {follower sources current into A (DR3)} 2520 310 0 0 0.25 0.25 {layer=8}
-C {sky130_fd_pr/pfet_01v8.sym} 2920 0 0 0 {name=kbp
+T {CTAT current sensed below a cascode} 2880 -120 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2920 0 0 0 {name=sc1
+L=16
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2900 0 0 0 {name=l_sc1_G sig_type=std_logic lab=VGC}
+C {devices/lab_pin.sym} 2940 0 0 1 {name=l_sc1_B sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2940 -30 0 1 {name=l_sc1_S sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 2940 30 0 1 {name=l_sc1_D sig_type=std_logic lab=SCC}
+T {0.28 uA copy of I_C, one tenth of P_Z} 2900 45 0 0 0.25 0.25 {layer=8}
+C {sky130_fd_pr/pfet_01v8.sym} 2920 240 0 0 {name=sc2
 L=1
-W=0.42
+W=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -446,15 +466,33 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-N 2940 -30 2940 -50 {lab=VDD}
-C {devices/lab_pin.sym} 2940 -50 0 1 {name=l73 sig_type=std_logic lab=VDD}
-N 2940 30 2940 50 {lab=KB}
-C {devices/lab_pin.sym} 2940 50 0 1 {name=l74 sig_type=std_logic lab=KB}
-N 2940 0 2990 0 {lab=VDD}
-C {devices/lab_pin.sym} 2990 0 0 1 {name=l75 sig_type=std_logic lab=VDD}
-N 2900 0 2880 0 {lab=K}
-C {devices/lab_pin.sym} 2880 0 0 0 {name=l76 sig_type=std_logic lab=K}
-C {sky130_fd_pr/nfet_01v8.sym} 2920 240 0 0 {name=kbn
+C {devices/lab_pin.sym} 2900 240 0 0 {name=l_sc2_G sig_type=std_logic lab=VBPC}
+C {devices/lab_pin.sym} 2940 240 0 1 {name=l_sc2_B sig_type=std_logic lab=SCC}
+C {devices/lab_pin.sym} 2940 210 0 1 {name=l_sc2_S sig_type=std_logic lab=SCC}
+C {devices/lab_pin.sym} 2940 270 0 1 {name=l_sc2_D sig_type=std_logic lab=SN2}
+T {cascode in its own well at SCC,
+so that sc1 keeps 150 mV at 1.62 V, -20 C} 2900 285 0 0 0.25 0.25 {layer=8}
+C {sky130_fd_pr/nfet_01v8.sym} 2920 480 0 0 {name=snd2
+L=4
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2900 480 0 0 {name=l_snd2_G sig_type=std_logic lab=SN2}
+C {devices/lab_pin.sym} 2940 480 0 1 {name=l_snd2_B sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 2940 450 0 1 {name=l_snd2_D sig_type=std_logic lab=SN2}
+C {devices/lab_pin.sym} 2940 510 0 1 {name=l_snd2_S sig_type=std_logic lab=VSS}
+T {sense diode, as snd} 2900 525 0 0 0.25 0.25 {layer=8}
+T {sense diodes emptied in power-down} 3280 -120 0 0 0.4 0.4 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3320 0 0 0 {name=snr
 L=1
 W=0.42
 nf=1
@@ -468,39 +506,14 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-N 2940 210 2940 190 {lab=KB}
-C {devices/lab_pin.sym} 2940 190 0 1 {name=l77 sig_type=std_logic lab=KB}
-N 2940 270 2940 290 {lab=VSS}
-C {devices/lab_pin.sym} 2940 290 0 1 {name=l78 sig_type=std_logic lab=VSS}
-N 2940 240 2990 240 {lab=VSS}
-C {devices/lab_pin.sym} 2990 240 0 1 {name=l79 sig_type=std_logic lab=VSS}
-N 2900 240 2880 240 {lab=K}
-C {devices/lab_pin.sym} 2880 240 0 0 {name=l80 sig_type=std_logic lab=K}
-C {sky130_fd_pr/pfet_01v8.sym} 3280 0 0 0 {name=tgp
-L=0.5
-W=0.42
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-N 3300 -30 3300 -50 {lab=VGC}
-C {devices/lab_pin.sym} 3300 -50 0 1 {name=l81 sig_type=std_logic lab=VGC}
-N 3300 30 3300 50 {lab=VGP}
-C {devices/lab_pin.sym} 3300 50 0 1 {name=l82 sig_type=std_logic lab=VGP}
-N 3300 0 3350 0 {lab=VDD}
-C {devices/lab_pin.sym} 3350 0 0 1 {name=l83 sig_type=std_logic lab=VDD}
-N 3260 0 3240 0 {lab=KB}
-C {devices/lab_pin.sym} 3240 0 0 0 {name=l84 sig_type=std_logic lab=KB}
-T {VGC follows VGP during the kick (DR2)} 3240 70 0 0 0.25 0.25 {layer=8}
-C {sky130_fd_pr/nfet_01v8.sym} 3280 240 0 0 {name=tgn
-L=0.5
+C {devices/lab_pin.sym} 3300 0 0 0 {name=l_snr_G sig_type=std_logic lab=PDI}
+C {devices/lab_pin.sym} 3340 0 0 1 {name=l_snr_B sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 3340 -30 0 1 {name=l_snr_D sig_type=std_logic lab=SN}
+C {devices/lab_pin.sym} 3340 30 0 1 {name=l_snr_S sig_type=std_logic lab=VSS}
+T {empties SN, so that a short
+power-down wakes as a long one} 3300 45 0 0 0.25 0.25 {layer=8}
+C {sky130_fd_pr/nfet_01v8.sym} 3320 240 0 0 {name=snr2
+L=1
 W=0.42
 nf=1
 mult=1
@@ -513,30 +526,165 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-N 3300 210 3300 190 {lab=VGP}
-C {devices/lab_pin.sym} 3300 190 0 1 {name=l85 sig_type=std_logic lab=VGP}
-N 3300 270 3300 290 {lab=VGC}
-C {devices/lab_pin.sym} 3300 290 0 1 {name=l86 sig_type=std_logic lab=VGC}
-N 3300 240 3350 240 {lab=VSS}
-C {devices/lab_pin.sym} 3350 240 0 1 {name=l87 sig_type=std_logic lab=VSS}
-N 3260 240 3240 240 {lab=K}
-C {devices/lab_pin.sym} 3240 240 0 0 {name=l88 sig_type=std_logic lab=K}
-T {estimated wire loads} 3580 -120 0 0 0.4 0.4 {}
-C {devices/capa.sym} 3700 0 0 0 {name=cwk
+C {devices/lab_pin.sym} 3300 240 0 0 {name=l_snr2_G sig_type=std_logic lab=PDI}
+C {devices/lab_pin.sym} 3340 240 0 1 {name=l_snr2_B sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 3340 210 0 1 {name=l_snr2_D sig_type=std_logic lab=SN2}
+C {devices/lab_pin.sym} 3340 270 0 1 {name=l_snr2_S sig_type=std_logic lab=VSS}
+T {empties SN2} 3300 285 0 0 0.25 0.25 {layer=8}
+T {weak pull-up of the CTAT kick node} 3680 -120 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3720 0 0 0 {name=q1
+L=20
+W=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3700 0 0 0 {name=l_q1_G sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 3740 0 0 1 {name=l_q1_B sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 3740 -30 0 1 {name=l_q1_S sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 3740 30 0 1 {name=l_q1_D sig_type=std_logic lab=Q1}
+C {sky130_fd_pr/pfet_01v8.sym} 3720 200 0 0 {name=q2
+L=20
+W=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3700 200 0 0 {name=l_q2_G sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 3740 200 0 1 {name=l_q2_B sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 3740 170 0 1 {name=l_q2_S sig_type=std_logic lab=Q1}
+C {devices/lab_pin.sym} 3740 230 0 1 {name=l_q2_D sig_type=std_logic lab=Q2}
+C {sky130_fd_pr/pfet_01v8.sym} 3720 400 0 0 {name=q3
+L=20
+W=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3700 400 0 0 {name=l_q3_G sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 3740 400 0 1 {name=l_q3_B sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 3740 370 0 1 {name=l_q3_S sig_type=std_logic lab=Q2}
+C {devices/lab_pin.sym} 3740 430 0 1 {name=l_q3_D sig_type=std_logic lab=Q3}
+T {three L=20 devices, as the pull-up of K} 3700 445 0 0 0.25 0.25 {layer=8}
+C {sky130_fd_pr/pfet_01v8.sym} 3720 640 0 0 {name=q4
+L=1
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3700 640 0 0 {name=l_q4_G sig_type=std_logic lab=PDI}
+C {devices/lab_pin.sym} 3740 640 0 1 {name=l_q4_B sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 3740 610 0 1 {name=l_q4_S sig_type=std_logic lab=Q3}
+C {devices/lab_pin.sym} 3740 670 0 1 {name=l_q4_D sig_type=std_logic lab=K2}
+T {opens the pull-up in power-down} 3700 685 0 0 0.25 0.25 {layer=8}
+T {CTAT kick} 4080 -120 0 0 0.4 0.4 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4120 0 0 0 {name=m2s
+L=4
+W=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 4100 0 0 0 {name=l_m2s_G sig_type=std_logic lab=SN2}
+C {devices/lab_pin.sym} 4140 0 0 1 {name=l_m2s_B sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 4140 -30 0 1 {name=l_m2s_D sig_type=std_logic lab=K2}
+C {devices/lab_pin.sym} 4140 30 0 1 {name=l_m2s_S sig_type=std_logic lab=VSS}
+T {2x the sense diode, so the CTAT kick
+ends once I_C passes 5x the pull-up current} 4100 45 0 0 0.25 0.25 {layer=8}
+C {sky130_fd_pr/nfet_01v8.sym} 4120 240 0 0 {name=k2pd
+L=1
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 4100 240 0 0 {name=l_k2pd_G sig_type=std_logic lab=PDI}
+C {devices/lab_pin.sym} 4140 240 0 1 {name=l_k2pd_B sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 4140 210 0 1 {name=l_k2pd_D sig_type=std_logic lab=K2}
+C {devices/lab_pin.sym} 4140 270 0 1 {name=l_k2pd_S sig_type=std_logic lab=VSS}
+T {holds K2 low in power-down} 4100 285 0 0 0.25 0.25 {layer=8}
+C {sky130_fd_pr/nfet_01v8.sym} 4120 480 0 0 {name=k3
+L=2
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 4100 480 0 0 {name=l_k3_G sig_type=std_logic lab=K2}
+C {devices/lab_pin.sym} 4140 480 0 1 {name=l_k3_B sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 4140 450 0 1 {name=l_k3_D sig_type=std_logic lab=VGC}
+C {devices/lab_pin.sym} 4140 510 0 1 {name=l_k3_S sig_type=std_logic lab=VSS}
+T {pulls VGC down during the CTAT kick
+weak, as k1} 4100 525 0 0 0.25 0.25 {layer=8}
+T {estimated wire loads} 4480 -120 0 0 0.4 0.4 {}
+C {devices/capa.sym} 4520 0 0 0 {name=cwk
 m=1
 value=5f
 footprint=1206
 device="ceramic capacitor"}
-N 3700 -30 3700 -50 {lab=K}
-C {devices/lab_pin.sym} 3700 -50 0 1 {name=l89 sig_type=std_logic lab=K}
-N 3700 30 3700 50 {lab=VSS}
-C {devices/lab_pin.sym} 3700 50 0 1 {name=l90 sig_type=std_logic lab=VSS}
-C {devices/capa.sym} 3700 240 0 0 {name=cwa
+C {devices/lab_pin.sym} 4520 -30 0 1 {name=l_cwk_P sig_type=std_logic lab=K}
+C {devices/lab_pin.sym} 4520 30 0 1 {name=l_cwk_M sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 4520 200 0 0 {name=cwa
 m=1
 value=10f
 footprint=1206
 device="ceramic capacitor"}
-N 3700 210 3700 190 {lab=A}
-C {devices/lab_pin.sym} 3700 190 0 1 {name=l91 sig_type=std_logic lab=A}
-N 3700 270 3700 290 {lab=VSS}
-C {devices/lab_pin.sym} 3700 290 0 1 {name=l92 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 4520 170 0 1 {name=l_cwa_P sig_type=std_logic lab=A}
+C {devices/lab_pin.sym} 4520 230 0 1 {name=l_cwa_M sig_type=std_logic lab=VSS}
+C {devices/capa.sym} 4520 400 0 0 {name=cwk2
+m=1
+value=5f
+footprint=1206
+device="ceramic capacitor"}
+C {devices/lab_pin.sym} 4520 370 0 1 {name=l_cwk2_P sig_type=std_logic lab=K2}
+C {devices/lab_pin.sym} 4520 430 0 1 {name=l_cwk2_M sig_type=std_logic lab=VSS}
