@@ -32,8 +32,7 @@ files during the review and were not simulated.
      - serious
      - A transmission gate in aroref_startup (xtgp, xtgn) ties VGC to VGP while the kick
        is on, so the CTAT loop starts pre-biased.
-     - row wake_pd at the slow corner and -20 C; the early crossing run of wake_pd is
-       later work
+     - row wake_pd at the slow corner and -20 C
    * - DR3
      - Equal kick currents into A and B lift B first, because C_A is at least twice C_B.
        The op-amp then drives VGP back to VDD and the core hiccups.
@@ -48,8 +47,8 @@ files during the review and were not simulated.
      - The claim that trim corrects slope was removed. Constant errors are kept small by
        area (DR5), and the coefficient after trim is to be stated as a distribution over
        mismatch.
-     - later work: the model's trim-yield estimate and the recorded run that trims each
-       mismatch sample and then sweeps temperature
+     - the recorded run of make trimmed-mismatch (doc/trimmed_mismatch.md, 14 of 20
+       samples at most 50 ppm/C); the model's trim-yield estimate is later work
    * - DR5
      - With the kit's mismatch figures the input pair and copy mirrors of the plan gave a
        sigma of 10.3 mV at ss, 1.62 V and 27 C, using 31 of the 32 mV.
@@ -64,16 +63,15 @@ files during the review and were not simulated.
      - Wake-up budgeted at 2.2 us, output gate-line filters of four 12.2 kOhm segments
        into a 40 by 40 um MIM, about 0.16 us by hand from the segment resistance and
        the MIM capacitance.
-     - rows wake_pd and wake_ramp; the simulated wake-up is to be kept under 14 us, which
-       wake_pd at the slow corner does not meet yet (listed in signoff/pending)
+     - rows wake_pd and wake_ramp; the 14 us kept in simulation was replaced by the
+       recorded run on the restored models, held to 17 us (RV2)
    * - DR7
      - ngspice drops the temperature coefficient of res_xhigh_po, which moves the box
        coefficient on silicon by about 50 ppm/C.
      - serious
-     - R1 and R2 are to be chosen so that the coefficient holds both as simulated and
-       with the kit's coefficient applied by hand.
-     - later work: the recorded tempco run with the resistor coefficient applied, among
-       the crossing runs
+     - The CTAT gain is set by the width of the CTAT output copy so that the
+       coefficient holds both as simulated and with the kit's coefficient restored (RV1).
+     - rows tempco_resistor_tc and tempco_resistor_tc_typical (bench tempco_rtc)
    * - DR8
      - A 5 pF MIM on VGP moves the op-amp's second pole below crossover, and 1 pF on Z
        puts a pole near 440 kHz inside the CTAT loop.
@@ -115,8 +113,34 @@ restored (benches/lib/restored.tcl).
      - Severity
      - Fix
      - Covered by
-@RV1@
-@RV2@
+   * - RV1
+     - With the kit's resistor coefficient restored, the box coefficient after trim at
+       the slow corner was 48.9 ppm/C at W = 20.1 um of the CTAT output copy (54.2 before
+       the trim reference diode was split, RV3), against 13.2 as simulated. After trim
+       the slope depends only on the CTAT gain, and one R2 segment moves it by 5 %.
+     - serious
+     - Bench tempco_rtc runs the tempco deck on the restored models. The CTAT output copy
+       xpc is W = 20.22 um, which raises the CTAT gain by 0.6 % and gives a worst of
+       30.1 ppm/C restored and 26.0 ppm/C as simulated (doc/notes/ctat-gain-centring.md).
+     - rows tempco, tempco_resistor_tc and tempco_resistor_tc_typical, and
+       doc/trimmed_mismatch.md (make trimmed-mismatch)
+   * - RV2
+     - At the slow corner the kick held VGP near 0.3 V for 3 us while VBPC was still at
+       VDD, then every leg carried several times its current and VREF overshot to 1.1 to
+       1.4 V. A 1 us PD pulse while running left A and the sense node charged, so the
+       kick released with no current and VREF came back after 20.26 us at -20 C.
+     - serious
+     - A wake latch in aroref_bias, set by PD and by the kick node, pulls VBPC to VSS
+       and pumps VBN with the kick until VBN passes a trip. The PTAT kick ends once the
+       sensed leg current passes 2.5 times its pull-up, a CTAT kick with its own sense
+       replaces the gate from VGP to VGC, VGT is pulled down during the kick, and the
+       sense nodes are emptied in power-down (doc/notes/wake-up-rework.md). At the slow
+       corner wake_pd is 11.75 us and the peak equals the final VREF. On the restored
+       models wake_pd is 13.32 us and powerup 10.84 us at -20 C. After PD pulses of
+       200 ns and 50 ns at ff and -20 C the kick still fires twice and VREF peaks 5.4 %
+       above its final value, which no row covers.
+     - rows wake_pd (PD falling and a 1 us pulse) and wake_ramp with vref_peak_v, and
+       the recorded run on the restored models (make wake-restored, records/restored.toml)
    * - RV3
      - The wake_pd deck of the slow corner at 85 C settled at 0.840 V in ngspice without
        ``ngbehavior=hsa`` and at 0.795 V with it. The trim reference diode xdt was one
@@ -162,3 +186,67 @@ restored (benches/lib/restored.tcl).
      - row core_ptat_current (1.635, 2.230 and 3.136 uA at slow, tt and fast, extracted),
        fault q2_emitter_off_e2 caught by lvs, and the start check of every bench on the
        extracted core
+
+Review of the wake-up rework
+----------------------------
+
+The rework of the start-up and bias sequence (RV2) was reviewed as a plan with two
+prototypes before it was built. The reviewer simulated copies of the prototype netlists
+at the specification's corners and at the crossings, with PD falling and PD pulses of
+1 us, 200 ns and 50 ns. Prototype 6, which brought the bias up with a detector on VBN,
+was dropped (WR2, WR3). The wake latch of prototype 8 was built with the fixes below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 9 33 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - WR1
+     - At ff, 1.98 V and -20 C a PTAT kick floor of five times the chain current (Xms
+       2/4) is 77 to 104 % of the leg current over the resistance corners. The kick never
+       ends cleanly and VREF sits at 1.5 to 1.7 V with high resistance.
+     - fatal
+     - Xms is 4/4, a floor of 2.5 times the chain current, 38 to 52 % of the leg current
+       at ff and -20 C and 17 % at the slow corner.
+     - rows wake_pd and startup at the fast corner, -20 C, and the crossing corner
+       ff_high_rc (doc/crossings.md)
+   * - WR2
+     - The VBN detector of prototype 6 falls only 5 mV of VBN past the final value at ff,
+       high resistance and -20 C, inside 3 sigma of its Vt mismatch, so the bias kick can
+       stay on while running.
+     - serious
+     - Prototype 6 was dropped.
+     - no test: the design was not built
+   * - WR3
+     - Prototype 6 spends 3.7 us before the output settles at ss, 1.62 V and -20 C, and
+       16.82 us on the restored models against 17 us.
+     - serious
+     - Prototype 6 was dropped.
+     - no test: the design was not built
+   * - WR4
+     - The VBN pump of prototype 8 lifts VBNF to 0.90 V at ff with high resistance and
+       85 C, which drags the PTAT output copy down for several microseconds, so the steps
+       before the output settles take 2.3 us against 2 us.
+     - minor
+     - Xtd is 2/20 and the pump gives about 6 uA at ss and 1.62 V. The steps before
+       the output settles take 0.93 and 1.19 us at ff with high resistance (-20 and
+       85 C), run on a scratch copy of records/crossings.toml with wake_pd added.
+     - row wake_pd, and the crossing corner ff_high_rc (doc/crossings.md)
+   * - WR5
+     - The CTAT sense device Xsc1 keeps 52 mV above its saturation voltage at ss, 1.62 V
+       and -20 C, not 150 mV, because SCC sits at 1.338 V.
+     - minor
+     - Xsc2 is 4/1 in its own well tied to SCC, and Xsen2 of the PTAT sense the
+       same, so Xsc1 keeps 188 mV and Xsen1 259 mV at ss, 1.62 V and -20 C.
+     - row interference_10m at the slow corner
+   * - WR6
+     - The untrimmed sigma budget took 5.86 mV um for the copy mirrors, which are
+       pfet_01v8_lvt with 10.89 mV um in the kit. The copy-ratio term is then 5.0 mV,
+       not 2.9 mV, and the total 7.5 mV, leaving 9.6 mV for the mean at the slow corner.
+     - minor
+     - No circuit change. The measured spread holds the limit.
+     - row untrimmed_spread (40 samples, slow, 1.62 V, 27 C)
