@@ -40,38 +40,38 @@ proc sample {log} {
 # one sample
 
 test sample-figures {a finished run gives its five figures} -body {
-    sample sample_high.log
+    sample sample_high.txt
 } -result {code 35 error_mv 0.412 box_ppm 61.25 vref_cold_v 0.79671 vref_hot_v 0.801823}
 
 test sample-failed {a run that printed no figure is kept as failed, with its reason} -body {
-    sample sample_failed.log
+    sample sample_failed.txt
 } -result {failed {restored: no figure box_ppm in the log}}
 
 test sample-garbled {a figure that is no number fails} -body {
-    sample sample_garbled.log
+    sample sample_garbled.txt
 } -returnCodes error -match glob -result {*box_ppm reads "1.2.3"*}
 
 test sample-partial {a run with some figures but not all fails} -body {
-    sample sample_partial.log
+    sample sample_partial.txt
 } -returnCodes error -match glob -result {*prints some figures but not error_mv}
 
 test sample-bad-code {a code outside 0 to 63 fails} -body {
-    sample sample_bad_code.log
+    sample sample_bad_code.txt
 } -returnCodes error -match glob -result {*code 64 *is no trim code}
 
 test sample-twice {a figure printed twice fails} -body {
-    sample sample_twice.log
+    sample sample_twice.txt
 } -returnCodes error -match glob -result {*box_ppm printed more than once*}
 
 test sample-missing {a missing log fails} -body {
-    sample sample_none.log
+    sample sample_none.txt
 } -returnCodes error -match glob -result {*no log*}
 
 # the bench folder
 
 test samples-in-order {samples come back in index order, failed ones kept} -body {
     set result {}
-    foreach {index sample} [mismatch::samples [bench order {sample_high.log sample_failed.log sample_low.log}] 3] {
+    foreach {index sample} [mismatch::samples [bench order {sample_high.txt sample_failed.txt sample_low.txt}] 3] {
         lappend result $index [expr {[dict exists $sample failed] ? "failed" : [dict get $sample box_ppm]}]
     }
     set result
@@ -82,15 +82,15 @@ test samples-missing-folder {a missing bench folder fails} -body {
 } -returnCodes error -match glob -result {*no run folder*}
 
 test samples-missing-sample {fewer sample folders than asked fails} -body {
-    mismatch::samples [bench fewer {sample_high.log sample_low.log}] 3
+    mismatch::samples [bench fewer {sample_high.txt sample_low.txt}] 3
 } -returnCodes error -match glob -result {*no run folder of sample 3*}
 
 test samples-extra-sample {more sample folders than asked fails} -body {
-    mismatch::samples [bench more {sample_high.log sample_low.log sample_low.log}] 2
+    mismatch::samples [bench more {sample_high.txt sample_low.txt sample_low.txt}] 2
 } -returnCodes error -match glob -result {*holds 3 samples, expected 2}
 
 test samples-missing-log {a sample folder without its log fails} -body {
-    mismatch::samples [bench no_log {sample_high.log {}}] 2
+    mismatch::samples [bench no_log {sample_high.txt {}}] 2
 } -returnCodes error -match glob -result {*no log*}
 
 # nominal run
@@ -108,7 +108,7 @@ test nominal-garbled {a garbled value fails} -body {
 } -returnCodes error -match glob -result {*unexpected tempco_resistor_tc line*}
 
 test nominal-not-csv {a file that is not values.csv fails} -body {
-    mismatch::nominal [file join $cases sample_high.log]
+    mismatch::nominal [file join $cases sample_high.txt]
 } -returnCodes error -match glob -result {*does not start with the columns*}
 
 test nominal-missing {a missing values.csv fails} -body {
@@ -154,7 +154,7 @@ test summary-all-failed {with every run failed nothing is within the limits} -bo
 # report
 
 test report-known {three samples give the known report} -body {
-    set samples [mismatch::samples [bench report {sample_high.log sample_low.log sample_failed.log}] 3]
+    set samples [mismatch::samples [bench report {sample_high.txt sample_low.txt sample_failed.txt}] 3]
     mismatch::report $samples [mismatch::nominal [file join $cases values.csv]] \
         {signoff sim signoff/aroref.toml tempco_rtc --corner tt --at vdd=1.8 --samples 3} \
         0123456789abcdef0123456789abcdef01234567

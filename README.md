@@ -76,19 +76,29 @@ CI, so a load that VREF drives must tolerate that for a few microseconds.
 ## Use
 
     make          # netlists from the xschem cells, then the power-up bench at tt, printing VREF
-    make test     # everything CI runs: netlists, measurement tests, signoff run, open items
+    make test     # everything CI runs: netlists, layout, measurement tests, signoff run, open items
+
+Recorded runs outside CI:
+
+    make layout-png         # doc/aroref_core.png from the drawn core
+    make crossings          # shortest bench of each block at the crossings (doc/crossings.md)
+    make trimmed-mismatch   # 20 trimmed mismatch samples over temperature (doc/trimmed_mismatch.md)
+    make wake-restored      # wake-up at the slow corner on the restored resistor models
 
 The project needs `signoff`, the sign-off command installed on the design machines, as
-well as xschem, ngspice and the sky130A PDK under $PDK_ROOT. `signoff run
-signoff/aroref.toml` runs every bench at the tt, slow and fast corners and holds each
-figure to the specification. Only a run whose last line is SIGNOFF PASS is signed off.
+well as xschem, ngspice, Magic, netgen, KLayout and the sky130A PDK under $PDK_ROOT.
+`make layout` draws the core with layout/aroref_core.tcl into build/. `signoff run
+signoff/aroref_core.toml` checks the drawn core (DRC in KLayout and Magic, LVS, the core
+row and the layout fault), and `signoff run signoff/aroref.toml` runs every bench of the
+macro at the tt, slow and fast corners, with the core extracted, and holds each figure to
+the specification. Only a run whose last line is SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
 
 signoff runs ngspice with a start-up file that holds `set num_threads=1`, `set
 ng_nomodcheck`, `set norefvalue`, `set numdgt=10` and `set ngbehavior=hsa`, with the
 project's root in `sourcepath`. A deck run by hand from a run folder under build/signoff/
 needs the same lines in a .spiceinit. The netlists settle alike with and without
-`ngbehavior=hsa` (0.799439 V at tt in both modes): every device is drawn with one finger,
+`ngbehavior=hsa` (0.799439 V at tt in both modes when this was checked): every device is drawn with one finger,
 because in HSPICE compatibility mode ngspice picks the model bin of a multi-finger device
 by its finger width and otherwise by its total width (doc/notes/ngspice-compatibility-mode.md).
 
@@ -100,8 +110,10 @@ by its finger width and otherwise by its total width (doc/notes/ngspice-compatib
 | cells/aroref.spice | the top level, hand-written, with no devices of its own |
 | benches/ | ngspice testbenches, one for each group of rows, and their measurement scripts in benches/meas/ |
 | signoff/ | the sign-off configuration, the locked limits and the open items |
-| tests/ | tcltest tests of the measurement scripts, their input decks and the planted fault |
-| doc/ | the design review table and notes on design failures |
+| layout/ | the Magic script that draws the core, and the script that renders doc/aroref_core.png |
+| records/ | configurations of the recorded runs outside CI (crossings, wake-up on the restored models) |
+| tests/ | tcltest tests of the measurement and run scripts, their inputs in tests/cases/, and the planted faults in tests/faults/ |
+| doc/ | the design review table, the recorded results, the core plot and notes on design failures |
 
 The six schematics were first typed out by a short script, which is not kept, and have
 been edited as schematics since.
