@@ -33,45 +33,73 @@ rectifying into a shift of VREF.
 
 ## Results
 
-Every figure below comes from `signoff run signoff/aroref.toml`, run by `make test` in a
-clean clone, on the schematic netlists of the six cells at the tt, slow (ss, 1.62 V,
--20 C) and fast (ff, 1.98 V, 85 C) corners. The worst value over the corners, supplies,
-temperatures and samples that each row names is given. The specification holds the
-temperature coefficient, supply rejection, interference and wake-up rows on the
-extracted core. The core is not drawn yet, so those rows are met on the schematic only,
-and that is listed as open in signoff/pending.
+The figures below come from one CI run of `make test` in a clean clone of commit 58177c3
+(`signoff run` on both configurations in signoff/, 660 s on eight cores, last lines
+SIGNOFF PASS for aroref_core and SIGNOFF OPEN for aroref, open only on the model row). The
+rows of signoff/aroref.toml are simulated with the core drawn and extracted
+(layout/aroref_core.tcl) and the other five cells as schematic netlists, at the tt, slow
+(ss, 1.62 V, -20 C) and fast (ff, 1.98 V, 85 C) corners; the core row comes from
+signoff/aroref_core.toml on the extracted core alone. The worst value over the corners,
+supplies, temperatures and samples that each row names is given.
 
-| Row | Limit | Worst | Where | Status |
-|---|---|---|---|---|
-| VREF at code 32, typical | 0.768 to 0.832 V | 0.7994 V | tt | met |
-| VREF at code 32, every corner | 0.752 to 0.848 V | 0.7957 V | slow | met |
-| untrimmed VREF, mean and 3 sigma of 40 samples | 0.768 to 0.832 V | 0.7760 V (mean - 3 sigma) | slow, 27 C | met |
-| every mismatch sample starts | 40 of 40 | 40 of 40 | slow, 27 C | met |
-| trim error after the code search | at most 1.6 mV | 0.71 mV | fast, 27 C, 1.8 V | met |
-| box temperature coefficient after trim | at most 50 ppm/C | 20.0 ppm/C | fast, 1.8 V | met |
-| box temperature coefficient at typical (stretch) | at most 25 ppm/C | 16.4 ppm/C | tt | met |
-| DC supply rejection, 1.62 to 1.98 V | at least 50 dB | 61.7 dB | fast | met |
-| mean shift, 200 mVpp at 10 MHz on VDD | at most 5 mV | 0.11 mV | slow | met |
-| mean shift, 200 mVpp at 100 MHz on VDD (stretch) | at most 5 mV | 0.13 mV | slow | met |
-| wake-up after PD falls | at most 20 us | 16.1 us | slow, 85 C | met |
-| wake-up after a 10 us supply ramp | at most 20 us | 16.0 us | slow, -20 C | met |
-| active supply current | at most 35 uA | 21.6 uA | tt | met |
-| power-down supply current | at most 100 nA | 0.68 nA | fast | met |
-| PTAT loop phase margin | at least 45 deg | 55.8 deg | fast, 85 C | met |
-| PTAT loop gain margin | at least 10 dB | 16.9 dB | slow, -20 C | met |
-| CTAT loop phase margin | at least 45 deg | 67.2 deg | fast, -20 C | met |
-| CTAT loop gain margin | at least 10 dB | 13.2 dB | fast, -20 C | met |
-| start-up on a 1 ms supply ramp | starts | starts | every corner, -20 and 85 C | met |
-| model against the extracted macro | at most 1 mV | none | | not measured: no model yet |
+| Row | Limit | Worst | Where | Source | Status |
+|---|---|---|---|---|---|
+| VREF at code 32, typical | 0.768 to 0.832 V | 0.8022 V | tt | extracted core | met |
+| VREF at code 32, every corner | 0.752 to 0.848 V | 0.8022 V (least 0.8001 V) | fast | extracted core | met |
+| untrimmed VREF, mean and 3 sigma of 40 samples | 0.768 to 0.832 V | 0.7790 to 0.8230 V | slow, 27 C | extracted core | met |
+| every mismatch sample starts | 40 of 40 | 40 of 40 | slow, 27 C | extracted core | met |
+| trim error after the code search | at most 1.6 mV | 0.71 mV | tt, 27 C, 1.8 V | extracted core | met |
+| box temperature coefficient after trim | at most 50 ppm/C | 26.0 ppm/C | tt, 1.8 V | extracted core | met |
+| box temperature coefficient at typical (stretch) | at most 25 ppm/C | 26.0 ppm/C | tt | extracted core | missed, in signoff/pending |
+| box coefficient with the resistor coefficient restored | at most 50 ppm/C | 30.1 ppm/C | slow, 1.62 V | extracted core | met |
+| the same at typical (stretch) | at most 25 ppm/C | 20.7 ppm/C | tt | extracted core | met |
+| DC supply rejection, 1.62 to 1.98 V | at least 50 dB | 61.1 dB | slow | extracted core | met |
+| mean shift, 200 mVpp at 10 MHz on VDD | at most 5 mV | 0.19 mV | slow | extracted core | met |
+| mean shift, 200 mVpp at 100 MHz on VDD (stretch) | at most 5 mV | 0.20 mV | slow | extracted core | met |
+| wake-up after PD falls, and after a 1 us PD pulse | at most 20 us | 11.75 us | slow, -20 C | extracted core | met |
+| wake-up after a 10 us supply ramp | at most 20 us | 9.22 us | slow, -20 C | extracted core | met |
+| active supply current | at most 35 uA | 22.2 uA | tt | extracted core | met |
+| power-down supply current | at most 100 nA | 0.72 nA | fast | extracted core | met |
+| PTAT loop phase margin | at least 45 deg | 55.7 deg | fast, 85 C | extracted core | met |
+| PTAT loop gain margin | at least 10 dB | 16.9 dB | slow, -20 C | extracted core | met |
+| CTAT loop phase margin | at least 45 deg | 67.7 deg | fast, -20 C | extracted core | met |
+| CTAT loop gain margin | at least 10 dB | 13.4 dB | fast, -20 C | extracted core | met |
+| start-up on a 1 ms supply ramp | starts | starts | every corner, -20 and 85 C | extracted core | met |
+| core balance current, equal currents into A and B | 1.3 to 4 uA | 1.63 to 3.14 uA | slow to fast | extracted core alone | met |
+| model against the extracted macro | at most 1 mV | none | | | not measured: no model yet |
 
-The trim code is searched at 27 C and 1.8 V by each trim and tempco run, and the
-temperature coefficient is taken at the nominal corners only. The coefficient after trim
-over mismatch, and with the resistor temperature coefficient that ngspice drops, has not
-been run yet, and no crossing run (slow and cold, fast and hot at 1.62 V) has been
-made. The design review asks for a simulated wake-up under 14 us to keep margin
-on silicon, which the slow corner does not meet yet. During wake-up VREF overshoots
-before it settles, to about 1.4 V at the slow corner in a run of the wake_pd deck outside
-CI, so a load that VREF drives must tolerate that for a few microseconds.
+The drawn core is 82.34 by 63.00 um (5195.3 um², a figure of the same run that binds
+nothing), passes DRC in KLayout and Magic and matches its schematic in LVS, and the
+planted layout fault (tests/faults/, one Q2 unit left off E2) is caught by LVS.
+The trim code is searched at 27 C and 1.8 V by each trim and tempco run. The two box
+coefficient rows are set against each other: ngspice drops the body temperature
+coefficient of res_xhigh_po, the kit's own coefficient tilts VREF the other way, and
+the CTAT gain is centred between the two (doc/notes/ctat-gain-centring.md, three
+recorded attempts), which leaves the typical stretch row as simulated 1.0 ppm/C over.
+
+Recorded runs outside CI:
+
+- Crossings (doc/crossings.md, `make crossings JOBS=6` on commit 58177c3): the shortest bench of each block at
+  five crossings of process, resistors and capacitors, supply and temperature (ss with
+  low RC at 1.62 V and -20 C, ff with high RC at 1.98 V and 85 C, ff at 1.62 V and 85 C,
+  sf and fs at 1.62 V and -20 C), extracted core. Every row is met at every crossing.
+- Trimmed mismatch (doc/trimmed_mismatch.md, `make trimmed-mismatch`, commit 6f724cd,
+  schematic core): 20 fixed-seed samples at tt and 1.8 V, each trimmed at 27 C and swept
+  from -20 to 85 C on the restored resistor models. All 20 trim within 1.6 mV (worst
+  0.70 mV); 14 of 20 are at most 50 ppm/C, and the worst is 111.4 ppm/C at code 42.
+  No row of the specification binds this run; the trim yield comes with the model.
+- Wake-up on the restored resistor models (`make wake-restored`, records/restored.toml,
+  doc/notes/wake-up-time.md, on the circuits of commit c1c7e3d, which are unchanged since,
+  extracted core): wake_pd and powerup at the slow corner, -20 and 85 C, held to 17 us.
+  The worst is 13.32 us after PD falls at -20 C.
+
+In the CI run VREF does not rise above its final value after PD falls, after the 1 us PD
+pulse or after the supply ramp (wake_pd and powerup print vref_peak_v), and in the crossing
+and restored-model runs above it peaks at most 1.6 % above it (fs, 1.62 V, -20 C, after
+the ramp). One case that no row covers: after PD pulses of 200 ns and 50 ns at ff with high resistance and capacitance, 1.98 V and -20 C, the
+start-up kick fires twice and VREF peaks 5.4 % (200 ns) and 1.1 % (50 ns) above its final
+value before it settles, within the same 10 % (doc/notes/wake-up-rework.md, Build
+attempts, the decks of the built design).
 
 ## Use
 

@@ -1,12 +1,14 @@
 # Crossing runs
 
 The shortest bench of each block was run once at the crossings of the specification's
-ranges, outside CI, by `make crossings JOBS=2` (records/crossings.toml, which includes
+ranges, outside CI, by `make crossings` (records/crossings.toml, which includes
 the locked limits and adds the five corners below). Every row that these benches print
 is held to its limit at each crossing, and every figure below is the worst over the
 temperatures that the row names. The core is the extracted layout and the other five
 cells are the schematic netlists, with the start-up rework and the CTAT output copy of
-W = 20.22 um in place.
+W = 20.22 um in place. The figures below are those of `make crossings JOBS=6` on commit
+58177c3 (7 min 8 s on eight cores), which gave the same figures to the digits shown as
+the first recording of this table in commit 66355b1.
 
 | Corner | Process | Resistors and capacitors | Supply (V) | Temperature (C) |
 |---|---|---|---|---|
