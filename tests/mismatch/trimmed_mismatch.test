@@ -95,9 +95,9 @@ test samples-missing-log {a sample folder without its log fails} -body {
 
 # nominal run
 
-test nominal-row {the run without mismatch and its netlists come from values.csv} -body {
+test nominal-row {the run without mismatch comes from values.csv} -body {
     mismatch::nominal [file join $cases values.csv]
-} -result {box_ppm 35.2 where {tt vdd=1.8} netlist schematic}
+} -result {box_ppm 35.2 where {tt vdd=1.8}}
 
 test nominal-no-row {a values.csv without the row fails} -body {
     mismatch::nominal [file join $cases values_no_row.csv]
@@ -114,6 +114,36 @@ test nominal-not-csv {a file that is not values.csv fails} -body {
 test nominal-missing {a missing values.csv fails} -body {
     mismatch::nominal [file join $scratch values.csv]
 } -returnCodes error -match glob -result {*no table*}
+
+# netlists of the run
+
+test cells-mixed {extracted and schematic cells are told apart, a one-word comment inside a cell is none} -body {
+    mismatch::cells [file join $cases cells_mixed.spice]
+} -result {extracted aroref_core schematic {aroref_amp aroref_mirror}}
+
+test cells-schematic {a run on schematics only has no extracted cell} -body {
+    mismatch::cells [file join $cases cells_schematic.spice]
+} -result {extracted {} schematic aroref_amp}
+
+test cells-text {the sentence names the extracted layout first} -body {
+    mismatch::cells_text [mismatch::cells [file join $cases cells_mixed.spice]]
+} -result {extracted layout of aroref_core and schematic netlists of aroref_amp, aroref_mirror}
+
+test cells-text-schematic {a run on schematics only names no layout} -body {
+    mismatch::cells_text [mismatch::cells [file join $cases cells_schematic.spice]]
+} -result {schematic netlists of aroref_amp}
+
+test cells-unnamed {a netlist whose cells carry no name line fails} -body {
+    mismatch::cells [file join $cases cells_unnamed.spice]
+} -returnCodes error -match glob -result {*names no cell}
+
+test cells-no-header {a file that is not signoff's cells.spice fails} -body {
+    mismatch::cells [file join $cases cells_no_header.spice]
+} -returnCodes error -match glob -result {*does not start with the line that names its bench}
+
+test cells-missing {a missing cells.spice fails} -body {
+    mismatch::cells [file join $scratch cells.spice]
+} -returnCodes error -match glob -result {*no netlist*}
 
 # summary
 
@@ -156,6 +186,7 @@ test summary-all-failed {with every run failed nothing is within the limits} -bo
 test report-known {three samples give the known report} -body {
     set samples [mismatch::samples [bench report {sample_high.txt sample_low.txt sample_failed.txt}] 3]
     mismatch::report $samples [mismatch::nominal [file join $cases values.csv]] \
+        [mismatch::cells [file join $cases cells_mixed.spice]] \
         {signoff sim signoff/aroref.toml tempco_rtc --corner tt --at vdd=1.8 --samples 3} \
         0123456789abcdef0123456789abcdef01234567
 } -result [mismatch::read_file [file join $cases report_three.md] report]

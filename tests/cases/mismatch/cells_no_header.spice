@@ -1,0 +1,3 @@
+* aroref_amp
+.subckt aroref_amp A B
+.ends

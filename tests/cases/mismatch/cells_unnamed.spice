@@ -1,0 +1,3 @@
+* The cells of bench tempco_rtc
+.subckt aroref_amp A B
+.ends
