@@ -47,7 +47,7 @@ files during the review and were not simulated.
      - The claim that trim corrects slope was removed. Constant errors are kept small by
        area (DR5), and the coefficient after trim is to be stated as a distribution over
        mismatch.
-     - the recorded run of make trimmed-mismatch (doc/trimmed_mismatch.md, 14 of 20
+     - the recorded run of make trimmed-mismatch (doc/trimmed_mismatch.md, 15 of 20
        samples at most 50 ppm/C); the model's trim-yield estimate is later work
    * - DR5
      - With the kit's mismatch figures the input pair and copy mirrors of the plan gave a

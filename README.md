@@ -35,7 +35,8 @@ rectifying into a shift of VREF.
 
 The figures below come from one CI run of `make test` in a clean clone of commit 58177c3
 (`signoff run` on both configurations in signoff/, 660 s on eight cores, last lines
-SIGNOFF PASS for aroref_core and SIGNOFF OPEN for aroref, open only on the model row). The
+SIGNOFF PASS for aroref_core and SIGNOFF OPEN for aroref, open only on the model row);
+the cells, the benches that CI runs and the configurations are unchanged since. The
 rows of signoff/aroref.toml are simulated with the core drawn and extracted
 (layout/aroref_core.tcl) and the other five cells as schematic netlists, at the tt, slow
 (ss, 1.62 V, -20 C) and fast (ff, 1.98 V, 85 C) corners; the core row comes from
@@ -79,14 +80,16 @@ recorded attempts), which leaves the typical stretch row as simulated 1.0 ppm/C 
 
 Recorded runs outside CI:
 
-- Crossings (doc/crossings.md, `make crossings JOBS=6` on commit 58177c3): the shortest bench of each block at
-  five crossings of process, resistors and capacitors, supply and temperature (ss with
-  low RC at 1.62 V and -20 C, ff with high RC at 1.98 V and 85 C, ff at 1.62 V and 85 C,
-  sf and fs at 1.62 V and -20 C), extracted core. Every row is met at every crossing.
-- Trimmed mismatch (doc/trimmed_mismatch.md, `make trimmed-mismatch`, commit 6f724cd,
-  schematic core): 20 fixed-seed samples at tt and 1.8 V, each trimmed at 27 C and swept
+- Crossings (doc/crossings.md, `make crossings JOBS=6` on commit 58177c3): the shortest
+  bench of each block at five crossings of process, resistors and capacitors, supply and
+  temperature (ss with low RC at 1.62 V and -20 C, ff with high RC at 1.98 V and 85 C,
+  ff at 1.62 V and 85 C, sf and fs at 1.62 V and -20 C), extracted core. Every row is met
+  at every crossing.
+- Trimmed mismatch (doc/trimmed_mismatch.md, `make trimmed-mismatch` on commit f79fc68,
+  extracted core): 20 fixed-seed samples at tt and 1.8 V, each trimmed at 27 C and swept
   from -20 to 85 C on the restored resistor models. All 20 trim within 1.6 mV (worst
-  0.70 mV); 14 of 20 are at most 50 ppm/C, and the worst is 111.4 ppm/C at code 42.
+  0.74 mV); 15 of 20 are at most 50 ppm/C, and the worst is 87.8 ppm/C at code 40.
+  Samples trimmed far from the nominal code tilt most (doc/notes/ctat-gain-centring.md).
   No row of the specification binds this run; the trim yield comes with the model.
 - Wake-up on the restored resistor models (`make wake-restored`, records/restored.toml,
   doc/notes/wake-up-time.md, on the circuits of commit c1c7e3d, which are unchanged since,
@@ -96,10 +99,11 @@ Recorded runs outside CI:
 In the CI run VREF does not rise above its final value after PD falls, after the 1 us PD
 pulse or after the supply ramp (wake_pd and powerup print vref_peak_v), and in the crossing
 and restored-model runs above it peaks at most 1.6 % above it (fs, 1.62 V, -20 C, after
-the ramp). One case that no row covers: after PD pulses of 200 ns and 50 ns at ff with high resistance and capacitance, 1.98 V and -20 C, the
-start-up kick fires twice and VREF peaks 5.4 % (200 ns) and 1.1 % (50 ns) above its final
-value before it settles, within the same 10 % (doc/notes/wake-up-rework.md, Build
-attempts, the decks of the built design).
+the ramp). One case that no row covers: after PD pulses of 200 ns and 50 ns at ff with
+high resistance and capacitance, 1.98 V and -20 C, the start-up kick fires twice and
+VREF peaks 5.4 % (200 ns) and 1.1 % (50 ns) above its final value before it settles,
+within the same 10 % (doc/notes/wake-up-rework.md, Build attempts, the decks of the
+built design).
 
 ## Use
 

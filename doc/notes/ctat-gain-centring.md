@@ -68,11 +68,17 @@ power-down. The stretch row tempco_typical (25 ppm/C at tt as simulated) is miss
 Centring g places the nominal part between the two resistor models, so on the restored
 models the nominal tilt stays at +1.7 mV at tt. A mismatch sample whose untrimmed VREF
 is low gets a higher code, and the constant error that the code search trims out adds
-further positive tilt. In the recorded run of `make trimmed-mismatch` (20 samples at
-tt and 1.8 V, results in Trimmed mismatch run) 14 of 20 samples are at
-most 50 ppm/C. Every sample at code 32 or above (nominal code 30) is over the limit, up
-to 111.4 ppm/C at code 42, and so is one sample at code 30 (57.5 ppm/C). The width of xpc
-cannot mend that spread, which comes from the constant errors themselves.
+further positive tilt; a sample whose VREF is high gets a lower code and a negative
+tilt. In the recorded run of `make trimmed-mismatch` on commit f79fc68 (20 samples at tt
+and 1.8 V on the extracted core, results in Trimmed mismatch run) 15 of 20 samples are
+at most 50 ppm/C. Every sample trimmed to a code from 25 to 33 (nominal code 30) is
+within the limit; of the seven at code 23 or at 35 and above, five are over it, up to
+87.8 ppm/C at code 40, and one of them (code 23, 57.6 ppm/C) falls with temperature. A
+first run of the same target on commit 6f724cd, with the schematic core and before the
+wake-up rework, gave 14 of 20 and a worst of 111.4 ppm/C at code 42. The samples of the
+two runs differ, since the start-up and bias cells and the core's netlist changed between
+them. The width of xpc cannot mend that spread, which comes from the constant errors
+themselves.
 
 ## Restored-model runs
 
