@@ -13,7 +13,7 @@ C {devices/ipin.sym} -400 100 0 0 {name=pVBN lab=VBN}
 C {devices/opin.sym} -400 140 0 0 {name=pVGP lab=VGP}
 C {devices/iopin.sym} -400 180 0 0 {name=pA lab=A}
 C {devices/iopin.sym} -400 220 0 0 {name=pB lab=B}
-C {devices/ipin.sym} -400 260 0 0 {name=pKICK lab=KICK}
+C {devices/ipin.sym} -400 260 0 0 {name=pWAKE lab=WAKE}
 T {tail and bias filter} -60 -200 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=tail
 L=4
@@ -75,14 +75,14 @@ spiceprefix=X
 }
 N 450 270 450 250 {}
 C {devices/lab_pin.sym} 450 250 0 1 {name=l8 sig_type=std_logic lab=VBN}
-C {devices/lab_pin.sym} 410 300 0 0 {name=l9 sig_type=std_logic lab=KICK}
+C {devices/lab_pin.sym} 410 300 0 0 {name=l9 sig_type=std_logic lab=WAKE}
 N 450 330 450 350 {}
 C {devices/lab_pin.sym} 450 350 0 1 {name=l10 sig_type=std_logic lab=VBNF}
 N 450 300 570 300 {}
 C {devices/lab_pin.sym} 570 300 0 1 {name=l11 sig_type=std_logic lab=VSS}
-T {shorts rf during the start-up kick,
-so the second stage wakes at
-full strength} 350 380 0 0 0.25 0.25 {}
+T {shorts rf while the wake latch in
+aroref_bias is set, so the second stage
+wakes at full strength} 350 380 0 0 0.25 0.25 {}
 T {mirror load} 1000 -200 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 0 0 1 {name=l1
 L=10

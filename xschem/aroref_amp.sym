@@ -38,8 +38,8 @@ T {A} -75 44 0 0 0.2 0.2 {}
 B 5 -102.5 67.5 -97.5 72.5 {name=B dir=inout}
 L 4 -100 70 -80 70 {}
 T {B} -75 64 0 0 0.2 0.2 {}
-B 5 -102.5 87.5 -97.5 92.5 {name=KICK dir=in}
+B 5 -102.5 87.5 -97.5 92.5 {name=WAKE dir=in}
 L 4 -100 90 -80 90 {}
-T {KICK} -75 84 0 0 0.2 0.2 {}
+T {WAKE} -75 84 0 0 0.2 0.2 {}
 T {@symname} -75 135 0 0 0.25 0.25 {}
 T {@name} -75 -80 0 0 0.25 0.25 {}
