@@ -33,8 +33,8 @@ rectifying into a shift of VREF.
 
 ## Results
 
-The figures below come from one CI run of `make test` in a clean clone of commit 58177c3
-(`signoff run` on both configurations in signoff/, 660 s on eight cores, last lines
+The figures below come from one CI run of `make test` in a clean clone of commit 3399e48
+(`signoff run` on both configurations in signoff/, 590 s on eight cores, last lines
 SIGNOFF PASS for aroref_core and SIGNOFF OPEN for aroref, open only on the model row);
 the cells, the benches that CI runs and the configurations are unchanged since. The
 rows of signoff/aroref.toml are simulated with the core drawn and extracted
