@@ -92,8 +92,8 @@ Recorded runs outside CI:
   Samples trimmed far from the nominal code tilt most (doc/notes/ctat-gain-centring.md).
   No row of the specification binds this run; the trim yield comes with the model.
 - Wake-up on the restored resistor models (`make wake-restored`, records/restored.toml,
-  doc/notes/wake-up-time.md, on the circuits of commit c1c7e3d, which are unchanged since,
-  extracted core): wake_pd and powerup at the slow corner, -20 and 85 C, held to 17 us.
+  doc/notes/wake-up-time.md, on the circuits of commit c1c7e3d, unchanged since but for
+  the name of one pin of aroref_amp, extracted core): wake_pd and powerup at the slow corner, -20 and 85 C, held to 17 us.
   The worst is 13.32 us after PD falls at -20 C.
 
 In the CI run VREF does not rise above its final value after PD falls, after the 1 us PD
