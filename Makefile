@@ -33,7 +33,8 @@ layout:
 layout-png: layout
 	$(PYTHON_EXE) layout/plot_core.py build/aroref_core.gds doc/aroref_core.png
 
-powerup: netlists
+# the powerup bench simulates the drawn core, so the layout comes first
+powerup: netlists layout
 	signoff sim $(CONFIG) powerup --corner $(CORNER) | tee build/powerup.$(CORNER).txt
 	@grep -q 'vref_v=' build/powerup.$(CORNER).txt
 

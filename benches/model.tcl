@@ -7,6 +7,8 @@ source [file join $root benches meas fit.tcl]
 source [file join $root benches meas sweep.tcl]
 source [file join $root benches meas yield.tcl]
 source [file join $root benches meas block.tcl]
+source [file join $root benches meas average.tcl]
+source [file join $root benches meas settle.tcl]
 
 namespace eval model {
     variable temps {-20 -5 10 27 40 55 70 85}
@@ -15,6 +17,9 @@ namespace eval model {
     variable trim_vdd 1.8
     variable target 0.8
     variable tcheck 49.9e-6
+    variable slow_ramp 100e-6
+    variable slow_hold 140e-6
+    variable low_vdd 0.5
     variable gate_low 0.5
     variable gate_high 1.1
     variable gate_coarse 0.02
@@ -738,6 +743,96 @@ proc model::macro_code {vdd code} {
     dict get $record vref
 }
 
+# block run 5: the macro on a slow supply ramp for its turn-on and active current, then
+# the leakage in power-down. The power-down state takes milliseconds to settle at tt
+# (about 100 nA still flows 140 us after PD rises), so the leakage is read from an
+# operating point, where PD holds every loop off.
+proc model::supply_run {vdd code} {
+    variable slow_ramp
+    variable slow_hold
+    set vectors {v(vref) v(vdd) i(vsup) v(xdut.b) v(xdut.xcore.e2)}
+    set body [string map [list @RAMP $slow_ramp @HOLD $slow_hold @VDD $vdd] {
+.include benches/lib/macro.sp
+vsup vdd 0 pwl(0 0 @RAMP @VDD @HOLD @VDD)
+vpd pd_drv 0 dc 0
+rpd pd_drv pd 1k
+}]
+    append body [control] "save $vectors\n"
+    foreach bit [meas::code_bits $code] line {0 1 2 3 4 5} {
+        append body "  alter et$line gain=$bit\n"
+    }
+    append body "  tran 50n $slow_hold uic\n  wrdata supply.ramp.txt $vectors\n"
+    append body "  alter @vsup\[pwl\] = \[ 0 $vdd 1 $vdd \]\n  alter vpd dc=$vdd\n"
+    append body [op_lines supply down {v(vref) i(vsup)}] .endc\n
+    deck supply $body
+
+    lassign [trace supply ramp $vectors] times vref supplies current b e2
+    set tcheck [expr {$slow_hold - 0.1e-6}]
+    set check [meas::start_check $times $vref $b $e2 $tcheck $code]
+    if {![dict get $check started]} {
+        error "model: the macro has not started on the slow ramp"
+    }
+    set ramp_supplies {}
+    set ramp_vref {}
+    foreach time $times supply $supplies value $vref {
+        if {$time <= $slow_ramp} {
+            lappend ramp_supplies $supply
+            lappend ramp_vref $value
+        }
+    }
+    set turn_on [fit::turn_on $ramp_supplies $ramp_vref [dict get $check vref_v]]
+    set active [expr {abs([meas::average $times $current [expr {$slow_hold - 10e-6}] $slow_hold "supply current"])}]
+
+    lassign [op_values supply down {v(vref) i(vsup)}] vref_down current_down
+    if {abs($vref_down) > 1e-3} {
+        error "model: VREF is [format %.4f $vref_down] V in power-down"
+    }
+    dict merge $turn_on [dict create vref [dict get $check vref_v] active $active \
+        down [expr {abs($current_down)}]]
+}
+
+# supply current besides R3 and the CTAT leg, in units of the PTAT leg current at the
+# bench's temperature
+proc model::supply_parameters {supply core params temp} {
+    set record [fit::record $core temp $temp]
+    set ip [expr {abs([dict get $record ip])}]
+    set iz [expr {abs([dict get $record iz])}]
+    set output [expr {[dict get $supply vref] / [dict get $params r3]}]
+    set ptat [expr {([dict get $supply active] - $output - $iz) / $ip}]
+    if {$ptat <= 0} {
+        error "model: the supply current [dict get $supply active] A is no more than the output and CTAT legs"
+    }
+    dict create vdd_off [dict get $supply vdd_off] vdd_on [dict get $supply vdd_on] \
+        supply_ptat $ptat pd_current [dict get $supply down]
+}
+
+# the compiled model on the 10 us ramp of macro_run, and its operating points with PD
+# low and high; VREF and the supply current
+proc model::model_supply {osdi params vdd code} {
+    set vectors {v(vref) i(vsup)}
+    set body "nref vdd 0 pd t0 t1 t2 t3 t4 t5 vref vref_model\n[card $params]\n"
+    append body "vsup vdd 0 pwl(0 0 10u $vdd)\nvpd pd 0 dc 0\ncload vref 0 10p\n"
+    foreach index {0 1 2 3 4 5} {
+        append body "vt$index t$index 0 dc 0\n"
+    }
+    append body [control] "pre_osdi $osdi\nsave $vectors\n[trim_lines $code $vdd]\n"
+    append body "  tran 20n 50u\n  wrdata model_supply.ramp.txt $vectors\n"
+    append body "  alter @vsup\[pwl\] = \[ 0 $vdd 1 $vdd \]\n"
+    append body [op_lines model_supply active $vectors]
+    append body "  alter vpd dc=$vdd\n" [op_lines model_supply down $vectors] .endc\n
+    deck model_supply $body
+
+    lassign [trace model_supply ramp $vectors] times vref
+    lassign [op_values model_supply active $vectors] vref_active active
+    lassign [op_values model_supply down $vectors] vref_down down
+    dict create times $times vref $vref active [expr {abs($active)}] down [expr {abs($down)}]
+}
+
+# time from the ramp reaching 1.62 V until VREF stays within 1.6 mV of its last value
+proc model::ramp_wake {times vref vdd} {
+    expr {[meas::settle $times $vref [expr {10e-6 * 1.62 / $vdd}] 1.6e-3 VREF] * 1e6}
+}
+
 proc model::values {records} {
     fit::column $records vref
 }
@@ -855,6 +950,7 @@ proc model::main {} {
     variable seed
     variable tnom
     variable figures
+    variable low_vdd
 
     set folder [spice::setting SIGNOFF_DIR]
     set netlist [spice::setting SIGNOFF_NETLIST]
@@ -868,13 +964,13 @@ proc model::main {} {
     set output [output_run $core $mirror $vdd]
     set fitted [fit_parameters $core $mirror $offsets $output $vdd]
     set params [dict get $fitted params]
+    set temp [spice::setting SIGNOFF_TEMP]
 
     set simulated [segment_run segment 2.85 17]
     set restored_header [restored::header [spice::read_file [spice::setting SIGNOFF_HEADER]] $folder]
     set restored [segment_run segment_restored 2.85 17 $restored_header]
     set reference [dict get [fit::record $simulated temp 27] r]
     set coefficient [fit::resistor [fit::column $restored temp] [fit::column $restored r] $reference $tnom]
-    set params_rtc [dict merge $params $coefficient]
 
     set osdi [file join $folder aroref.osdi]
     if {[catch {exec openvaf [file join $root model aroref.va] -o $osdi} message]
@@ -886,6 +982,11 @@ proc model::main {} {
     # temperature at the corner's supply
     set search [meas::search_code [list model::macro_code $trim_vdd] $target]
     set code [dict get $search code]
+
+    # supply turn-on and currents at the corner's own temperature and supply
+    set supply [supply_run $vdd $code]
+    set params [dict merge $params [supply_parameters $supply $core $params $temp]]
+    set params_rtc [dict merge $params $coefficient]
     set cases {}
     foreach temp $temps {
         lappend cases [list $temp $code]
@@ -893,6 +994,20 @@ proc model::main {} {
     set macro [values [macro_run macro $cases $vdd]]
     set modelled [values [model_run model $osdi $params $cases $vdd]]
     lassign [fit::largest_difference $macro $modelled] error
+
+    # wake-up on the 10 us ramp, the macro's from its run at the corner's temperature
+    set index [lsearch -exact $temps $temp]
+    if {$index < 0} {
+        error "model: the corner's temperature $temp C is not among $temps"
+    }
+    lassign [trace macro $index {v(vref)}] times vref
+    set macro_wake [ramp_wake $times $vref $vdd]
+    set model_supply [model_supply $osdi $params $vdd $code]
+    set model_wake [ramp_wake [dict get $model_supply times] [dict get $model_supply vref] $vdd]
+    set low [lindex [values [model_run low $osdi $params [list [list $temp $code]] $low_vdd]] 0]
+    if {$low >= $low_vdd} {
+        error "model: VREF is [format %.4f $low] V with the supply at $low_vdd V"
+    }
 
     set sweep_cases {}
     for {set index 0} {$index < 64} {incr index} {
@@ -944,6 +1059,13 @@ proc model::main {} {
         figure ${name}_rtc [dict get $estimate_rtc $key] %.2f
     }
     figure untrimmed_sigma_mv [yield::rss $params $terms 32 $trim_temp $trim_vdd]
+    figure macro_wake_ramp_us $macro_wake
+    figure model_wake_ramp_us $model_wake
+    figure macro_active_ua [expr {[dict get $supply active] * 1e6}]
+    figure model_active_ua [expr {[dict get $model_supply active] * 1e6}]
+    figure macro_pd_na [expr {[dict get $supply down] * 1e9}]
+    figure model_pd_na [expr {[dict get $model_supply down] * 1e9}]
+    figure model_vref_low_supply_v $low %.6f
     figure tau_us [expr {[dict get $params r3] * (10e-12 + [dict get $params cout]) * 1e6}]
     figure veb_residual_mv [dict get $fitted veb_residual_mv]
     dict for {name value} $params_rtc {

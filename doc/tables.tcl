@@ -6,7 +6,7 @@ namespace eval tables {
     variable commit 19f31a6
 
     variable number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
-    variable model_units {_mv$ mV _pct$ percent _pct_rtc$ percent _mv_rtc$ mV _ppm$ ppm/C _uv$ uV _us$ us}
+    variable model_units {_mv$ mV _pct$ percent _pct_rtc$ percent _mv_rtc$ mV _ppm$ ppm/C _uv$ uV _us$ us _ua$ uA _na$ nA _v$ V}
     variable model_labels {
         error_mv {largest difference of model and macro over -20 to 85 C (model_agreement)}
         error_rtc_mv {the same with the resistor coefficient restored in both}
@@ -26,6 +26,13 @@ namespace eval tables {
         yield_pct_rtc {parts within both, resistor coefficient restored}
         tau_us {output time constant with 10 pF}
         veb_residual_mv {largest residual of the VEB fit}
+        macro_wake_ramp_us {wake-up of the macro after a 10 us supply ramp reaches 1.62 V}
+        model_wake_ramp_us {the same for the model}
+        macro_active_ua {active supply current of the macro}
+        model_active_ua {the same for the model}
+        macro_pd_na {power-down supply current of the macro, operating point}
+        model_pd_na {the same for the model}
+        model_vref_low_supply_v {VREF of the model with the supply at 0.5 V}
     }
 }
 

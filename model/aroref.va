@@ -57,9 +57,16 @@ module aroref(VDD, VSS, PD, TRIM0, TRIM1, TRIM2, TRIM3, TRIM4, TRIM5, VREF);
     parameter real threshold = 0.5 from (0:1);
     parameter real sharpness = 0.03 from (0:inf);
 
+    // the output turns on from vdd_off to vdd_on, and the supply current is the CTAT leg,
+    // the rest in units of the PTAT leg current, and the leakage in power-down at vdd0
+    parameter real vdd_off = 1.09835 from (0:inf);
+    parameter real vdd_on = 1.32394 from (0:inf);
+    parameter real supply_ptat = 6.3889 from [0:inf);
+    parameter real pd_current = 1.31214e-10 from [0:inf);
+
     real temp_k, dt, vt, rfactor, res1, res2, res3;
     real veb, iptat, ictat, share, vtarget, enable;
-    real bit0, bit1, bit2, bit3, bit4, bit5, supply;
+    real bit0, bit1, bit2, bit3, bit4, bit5, supply, rise, powered, on;
 
     analog begin
         temp_k = $temperature;
@@ -90,6 +97,16 @@ module aroref(VDD, VSS, PD, TRIM0, TRIM1, TRIM2, TRIM3, TRIM4, TRIM5, VREF);
         bit5 = 0.5 * (1.0 + tanh((V(TRIM5, VSS) / supply - threshold) / sharpness));
         enable = 0.5 * (1.0 - tanh((V(PD, VSS) / supply - threshold) / sharpness));
 
+        // smoothstep, so that the output is exactly on above vdd_on
+        rise = (V(VDD, VSS) - vdd_off) / max(vdd_on - vdd_off, 1e-3);
+        if (rise <= 0.0)
+            powered = 0.0;
+        else if (rise >= 1.0)
+            powered = 1.0;
+        else
+            powered = rise * rise * (3.0 - 2.0 * rise);
+        on = enable * powered;
+
         share = ptat_copy * (1.0 + ptat_copy_tc * dt)
                 + (bit0 * weight0 + bit1 * weight1 + bit2 * weight2
                    + bit3 * weight3 + bit4 * weight4 + bit5 * weight5) * (1.0 + weight_tc * dt);
@@ -98,8 +115,12 @@ module aroref(VDD, VSS, PD, TRIM0, TRIM1, TRIM2, TRIM3, TRIM4, TRIM5, VREF);
                   + supply_slope * (V(VDD, VSS) - vdd0);
 
         // Norton output: the target current into R3 and the output capacitance
-        I(VDD, VREF) <+ enable * vtarget / res3;
+        I(VDD, VREF) <+ on * vtarget / res3;
         I(VREF, VSS) <+ V(VREF, VSS) / res3;
         I(VREF, VSS) <+ ddt(cout * V(VREF, VSS));
+
+        // legs, copies, bias and amplifiers; leakage taken as a conductance
+        I(VDD, VSS) <+ on * (supply_ptat * iptat + ictat)
+                       + (1.0 - on) * pd_current * V(VDD, VSS) / vdd0;
     end
 endmodule

@@ -237,3 +237,42 @@ proc fit::column {records key} {
     }
     return $values
 }
+
+# supply at which values first rise through fraction of final, by linear interpolation;
+# the supplies of a ramp rise
+proc fit::supply_at {supplies values level} {
+    set previous {}
+    foreach supply $supplies value $values {
+        number $supply "a supply"
+        number $value "a value"
+        if {$previous ne {}} {
+            lassign $previous last_supply last_value
+            if {$supply < $last_supply} {
+                error "fit: the supply falls from $last_supply to $supply"
+            }
+            if {$last_value < $level && $value >= $level} {
+                return [expr {$last_supply + ($level - $last_value) * ($supply - $last_supply) / double($value - $last_value)}]
+            }
+        }
+        set previous [list $supply $value]
+    }
+    error "fit: the trace never rises through $level"
+}
+
+# supplies of a slow ramp at which values first rise through 10 percent of final (the
+# model's vdd_off) and first come within 2 percent of it (vdd_on)
+proc fit::turn_on {supplies values final} {
+    if {[llength $supplies] != [llength $values] || [llength $supplies] < 2} {
+        error "fit: [llength $values] values for [llength $supplies] supplies"
+    }
+    number $final "the final value"
+    if {$final <= 0} {
+        error "fit: the final value is $final, not above 0"
+    }
+    set off [supply_at $supplies $values [expr {0.1 * $final}]]
+    set on [supply_at $supplies $values [expr {0.98 * $final}]]
+    if {$on <= $off} {
+        error "fit: the turn-on spans no supply"
+    }
+    dict create vdd_off $off vdd_on $on
+}

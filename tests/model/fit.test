@@ -116,4 +116,30 @@ test record-missing {a missing temperature fails} -body {
     fit::record [fit::records [read_text [file join $cases records_good.txt]] core {temp}] temp 85
 } -returnCodes error -match glob -result {*0 records*}
 
+test turn_on-linear "a linear rise from 1.0 to 1.5 V gives its 10 and 98 percent supplies" -body {
+    set fitted [fit::turn_on {0.0 1.0 1.5 1.8} {0.0 0.0 0.8 0.8} 0.8]
+    format "%.4f %.4f" [dict get $fitted vdd_off] [dict get $fitted vdd_on]
+} -result {1.0500 1.4900}
+
+test turn_on-plateau "a plateau below 98 percent puts vdd_on at the second rise" -body {
+    set fitted [fit::turn_on {0.0 1.0 1.1 1.2 1.3 1.8} {0.0 0.0 0.2 0.2 0.8 0.8} 0.8]
+    format "%.4f %.4f" [dict get $fitted vdd_off] [dict get $fitted vdd_on]
+} -result {1.0400 1.2973}
+
+test turn_on-falling-supply "a supply that falls is refused" -body {
+    fit::turn_on {0 1.0 0.9 1.5} {0 0.1 0.5 0.8} 0.8
+} -returnCodes error -match glob -result {*supply falls*}
+
+test turn_on-never "a trace that never reaches 90 percent is refused" -body {
+    fit::turn_on {0 0.5 1.0 1.5} {0 0.1 0.4 0.6} 0.8
+} -returnCodes error -match glob -result {*never rises*}
+
+test turn_on-garbled "a garbled value is refused" -body {
+    fit::turn_on {0 0.5 1.0 1.5} {0 0.1 x 0.8} 0.8
+} -returnCodes error -match glob -result {*not a number*}
+
+test turn_on-lengths "supplies and values of different lengths are refused" -body {
+    fit::turn_on {0 0.5 1.0} {0 0.8} 0.8
+} -returnCodes error -match glob -result {*values for*}
+
 cleanupTests
