@@ -4,7 +4,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CONFIG := signoff/aroref.toml
 CORNER ?= tt
 
-.PHONY: all netlists layout layout-png powerup test meas-test signoff crossings wake-restored trimmed-mismatch model model-corners noise plots tables pending clean
+.PHONY: all netlists layout layout-png powerup logic flow test meas-test signoff crossings wake-restored trimmed-mismatch model model-corners noise plots tables pending clean
 
 all: powerup
 
@@ -36,6 +36,18 @@ layout-png: layout
 powerup: netlists
 	signoff sim $(CONFIG) powerup --corner $(CORNER) | tee build/powerup.$(CORNER).txt
 	@grep -q 'vref_v=' build/powerup.$(CORNER).txt
+
+# chop logic: the Icarus bench, then the OpenROAD flow with its divider run in ngspice
+logic:
+	@mkdir -p build
+	signoff sim $(CONFIG) logic | tee build/logic.txt
+	@grep -q '^row logic_reset, met' build/logic.txt
+
+# the flow leaves build/aroref_chop.spice, the routed netlist on the kit's cells
+flow:
+	@mkdir -p build
+	signoff sim $(CONFIG) flow | tee build/flow.txt
+	@grep -q '^row logic_route, met' build/flow.txt
 
 meas-test:
 	tclsh tests/all.tcl

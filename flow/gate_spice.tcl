@@ -33,8 +33,22 @@ proc gate::spice_name {name} {
     return [string map {[ _ ] "" $ _} $name]
 }
 
+# a net's SPICE name, which no other net of the module may take
+proc gate::net_name {name} {
+    variable nets
+    set name [string trim $name]
+    set node [spice_name $name]
+    if {[dict exists $nets $node] && [dict get $nets $node] ne $name} {
+        error "nets [dict get $nets $node] and $name both become $node"
+    }
+    dict set nets $node $name
+    return $node
+}
+
 # the single structural module of a gate-level netlist
 proc gate::read_verilog {text} {
+    variable nets [dict create]
+
     regsub -all {/\*.*?\*/} $text " " text
     regsub -all {//[^\n]*} $text " " text
 
@@ -49,7 +63,7 @@ proc gate::read_verilog {text} {
 
     set ports {}
     foreach port [split $header ,] {
-        lappend ports [spice_name $port]
+        lappend ports [net_name $port]
     }
 
     set directions [dict create]
@@ -64,7 +78,7 @@ proc gate::read_verilog {text} {
                 error "bus port in \"$statement\""
             }
             foreach port [split $names ,] {
-                dict set directions [spice_name $port] $direction
+                dict set directions [net_name $port] $direction
             }
         } elseif {[regexp {^wire } $statement]} {
             continue
@@ -80,7 +94,7 @@ proc gate::read_verilog {text} {
                     error "pin $pin of $instance connected twice"
                 }
                 set net [string trim $net]
-                dict set pins $pin [expr {$net eq "" ? "" : [spice_name $net]}]
+                dict set pins $pin [expr {$net eq "" ? "" : [net_name $net]}]
             }
             lappend instances [list $cell [spice_name $instance] $pins]
         } else {

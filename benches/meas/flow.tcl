@@ -1,7 +1,8 @@
 namespace eval flow {}
 
+# a finite decimal number; OpenSTA prints INF for a corner with no path
 proc flow::number {text what} {
-    if {![string is double -strict $text]} {
+    if {![regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text]} {
         error "$what is not a number: \"$text\""
     }
     return $text
