@@ -19,15 +19,17 @@ module aroref_chop (
             reset_sync <= {reset_sync[0], 1'b1};
 
     // CHOP low clears the chop path without a clock, because the oscillator
-    // stops with CHOP low and no further edge would come to park the divider
-    assign run_n = chop & reset_sync[1];
+    // stops with CHOP low and no further edge would come to park the divider.
+    // Only the two asynchronous inputs release this clear, and only while every
+    // flop behind it has a low D, except the synchroniser's first stage.
+    assign run_n = chop & reset_n;
 
-    // chop synchroniser
+    // chop synchroniser, which starts once the reset is released on the clock
     always_ff @(posedge clock or negedge run_n)
         if (!run_n)
             chop_sync <= 2'b00;
         else
-            chop_sync <= {chop_sync[0], 1'b1};
+            chop_sync <= {chop_sync[0], reset_sync[1]};
 
     // divide by two
     always_ff @(posedge clock or negedge run_n)

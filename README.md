@@ -147,10 +147,12 @@ built design).
     make crossings          # shortest bench of each block at the crossings (doc/crossings.md)
     make trimmed-mismatch   # 20 trimmed mismatch samples over temperature (doc/trimmed_mismatch.md)
     make wake-restored      # wake-up at the slow corner on the restored resistor models
+    make logic              # the chop logic's Icarus bench (doc/logic.rst)
+    make flow               # the chop logic through the OpenROAD flow, and its routed netlist in ngspice
 
 The project needs `signoff`, the sign-off command installed on the design machines, as
-well as xschem, ngspice, OpenVAF, Magic, netgen, KLayout and the sky130A PDK under
-$PDK_ROOT, and Debian's tcl, tcllib and gnuplot-nox packages, which .ci/run installs
+well as xschem, ngspice, OpenVAF, Magic, netgen, KLayout, Icarus Verilog, yosys, OpenROAD
+with its flow scripts under $FLOW_HOME and the sky130A PDK under $PDK_ROOT, and Debian's tcl, tcllib and gnuplot-nox packages, which .ci/run installs
 where they are missing.
 `make layout` draws the core with layout/aroref_core.tcl into build/. `signoff run
 signoff/aroref_core.toml` checks the drawn core (DRC in KLayout and Magic, LVS, the core
@@ -175,6 +177,8 @@ by its finger width and otherwise by its total width (doc/notes/ngspice-compatib
 | cells/aroref.spice | the top level, hand-written, with no devices of its own |
 | benches/ | ngspice testbenches, one for each group of rows, the Tcl command benches (trim, tempco, model, noise), and the measurement procedures in benches/meas/ |
 | model/ | the Verilog-A model of the macro |
+| rtl/ | the chop logic in SystemVerilog |
+| flow/ | the chop logic's OpenROAD flow settings, constraints and session scripts, and the conversion of its routed netlist to SPICE |
 | signoff/ | the sign-off configuration, the locked limits and the open items |
 | layout/ | the Magic script that draws the core, and the script that renders doc/aroref_core.png |
 | records/ | configurations of the recorded runs outside CI (crossings, wake-up on the restored models, output noise) |
