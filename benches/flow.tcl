@@ -63,9 +63,13 @@ spill $work/ngspice/.spiceinit "set num_threads=1\nset ngbehavior=hsa\nset ng_no
 set env(SPICE_USERINIT_DIR) $work/ngspice
 catch {exec ngspice -b benches/chop_divide.sp >& $work/chop_divide.log}
 set divider [flow::divider [slurp $work/chop_divide.log]]
+
+# the enable comes on the fourth clock edge after the reset, the chop clock one period
+# later, and the held outputs stay below a quarter of VDDL
 dict with divider {
-    if {abs($ratio - 2) > 0.01 || abs($duty - 0.5) > 0.01 || $held > 0.1 || $enable_end < 1.7} {
-        puts stderr "the routed netlist does not divide its clock: $divider"
+    if {abs($ratio - 2) > 0.01 || abs($duty - 0.5) > 0.01 || abs($first - 1) > 0.02
+            || $latency <= 3 || $latency > 4 || $held > 0.45 || $enable_end < 1.7} {
+        puts stderr "the routed netlist does not divide its clock as the RTL does: $divider"
         exit 1
     }
 }

@@ -62,7 +62,8 @@ proc flow::antenna_violations {text} {
     return $total
 }
 
-# divider figures echoed by the deck, as name = value after "divider:"
+# divider figures echoed by the deck, as name = value after "divider:", with every
+# time turned into oscillator periods
 proc flow::divider {text} {
     set values [dict create]
     foreach line [split $text "\n"] {
@@ -76,7 +77,7 @@ proc flow::divider {text} {
             dict set values $name [number $value $name]
         }
     }
-    foreach name {clock_period chop_period chop_high held_clock held_enable enable_end} {
+    foreach name {clock_period chop_period chop_high latency first_delay held_clock held_enable enable_end} {
         if {![dict exists $values $name]} {
             error "no $name from the divider run"
         }
@@ -87,6 +88,8 @@ proc flow::divider {text} {
         }
         return [dict create ratio [expr {$chop_period / $clock_period}] \
             duty [expr {$chop_high / $chop_period}] \
+            latency [expr {$latency / $clock_period}] \
+            first [expr {$first_delay / $clock_period}] \
             held [expr {max($held_clock, $held_enable)}] \
             enable_end $enable_end]
     }

@@ -89,31 +89,45 @@ test antenna-missing {a log without the pin count fails} -body {
     flow::antenna_violations "\[INFO ANT-0002\] Found 3 net violations.\n"
 } -returnCodes error -result {expected one count of antenna pin violations, found 0}
 
-test divider-real {ratio and duty of the routed netlist's run} -body {
+test divider-real {ratio, duty, latency and first delay of the routed netlist's run} -body {
     set divider [flow::divider [slurp tests/fixtures/logic/chop_divide.log]]
-    list [dict get $divider ratio] [dict get $divider duty]
-} -match glob -result {2.0 0.499*}
+    lmap name {ratio duty latency first} {format %.3f [dict get $divider $name]}
+} -result {2.000 0.500 3.873 1.000}
 
-test divider-half {a clock passed through undivided reads a ratio of 1} -body {
-    dict get [flow::divider [join {
-        {divider: clock_period = 2.5E-07 chop_period = 2.5E-07 chop_high = 1E-07}
-        {divider: held_clock = 0.01 held_enable = 0.02 enable_end = 1.8}
-    } "\n"]] ratio
+set lines {
+    {divider: clock_period = 2.5E-07 chop_period = 5E-07 chop_high = 2.5E-07}
+    {divider: latency = 9.6E-07 first_delay = 2.5E-07}
+    {divider: held_clock = 0.3 held_enable = 0.02 enable_end = 1.8}
+}
+
+test divider-periods {times become oscillator periods} -body {
+    set divider [flow::divider [join $lines "\n"]]
+    lmap name {ratio duty latency first} {dict get $divider $name}
+} -result {2.0 0.5 3.84 1.0}
+
+test divider-undivided {a clock passed through undivided reads a ratio of 1} -body {
+    dict get [flow::divider [join [lreplace $lines 0 0 \
+        {divider: clock_period = 2.5E-07 chop_period = 2.5E-07 chop_high = 1E-07}] "\n"]] ratio
 } -match near -result {1.0 1e-12}
 
-test divider-held {the larger of the held outputs is kept} -body {
-    dict get [flow::divider [join {
-        {divider: clock_period = 2.5E-07 chop_period = 5E-07 chop_high = 2.5E-07}
-        {divider: held_clock = 0.3 held_enable = 0.02 enable_end = 1.8}
-    } "\n"]] held
+test divider-early-phase {a first phase that starts half a period early reads 0.6} -body {
+    dict get [flow::divider [join [lreplace $lines 1 1 \
+        {divider: latency = 9.6E-07 first_delay = 1.5E-07}] "\n"]] first
+} -match near -result {0.6 1e-12}
+
+test divider-held-clock {the held chop clock is the larger held output} -body {
+    dict get [flow::divider [join $lines "\n"]] held
 } -match near -result {0.3 1e-12}
 
-test divider-failed-meas {a failed measure leaves no number and fails} -body {
-    flow::divider [join {
-        {divider: clock_period = 2.5E-07 chop_period = chop_high = 2.5E-07}
-        {divider: held_clock = 0.3 held_enable = 0.02 enable_end = 1.8}
-    } "\n"]
-} -returnCodes error -match glob -result {*}
+test divider-held-enable {the held enable is the larger, in the other order} -body {
+    dict get [flow::divider [join [lreplace $lines 2 2 \
+        {divider: held_clock = 0.02 held_enable = 0.3 enable_end = 1.8}] "\n"]] held
+} -match near -result {0.3 1e-12}
+
+test divider-failed-meas {a failed measure echoes its name instead of a number and fails} -body {
+    flow::divider [join [lreplace $lines 1 1 \
+        {divider: latency = $&latency first_delay = 2.5E-07}] "\n"]
+} -returnCodes error -result {latency is not a number: "$&latency"}
 
 test divider-missing {a run that printed nothing fails} -body {
     flow::divider "Error: no such vector v(chop_clock)\n"

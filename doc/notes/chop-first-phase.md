@@ -1,15 +1,20 @@
-# First chop phase of the routed netlist
+# First chop phase slipped in a coarse transient
 
-In the routed netlist's ngspice run at tt (benches/chop_divide.sp, after the change in
-chop-clear-removal.md) chop_enable rises on the fourth clock edge after the reset is
-released, as in the RTL, but the chop clock first rises at the falling clock edge that
-follows, 100 ns early, and falls on the next rising edge. Its first high phase lasts
-150 ns instead of 250 ns, and from the second phase on it toggles on rising edges with
-a duty of 0.5000. With HOLD_SLACK_MARGIN raised from 0.1 to 0.5 ns in flow/config.mk the
-chop clock followed the oscillator clock (ratio 1.0, duty 0.40), so the margin was set back.
+The routed netlist's divider run at tt (benches/chop_divide.sp) first ran with a time
+step of 0.5 ns. In that run chop_enable rose on the fourth clock edge after the reset, as
+in the RTL, but the chop clock first rose on the falling clock edge that followed, and
+its first high phase lasted 150 ns instead of 250 ns. From the second phase on it
+toggled on rising edges with a duty of 0.5000, which the first divider check, measured
+from the second chop period, passed. With HOLD_SLACK_MARGIN raised from 0.1 to 0.5 ns in
+flow/config.mk the same run read a ratio of 1.0.
 
-A lone sky130_fd_sc_hd__dfrtp_1 divider behind a clkbuf_8 and a dlygate4sd3_1, run by
-hand with the same header, divides correctly from its first edge, so the kit's cell alone
-does not explain it. The cause has not been found. The divider check of the flow bench
-measures only from the second chop period on, and the first phase stays open in
-signoff/pending.
+Cause: the time step. The divider flop's D rises about 0.3 ns after its clock edge, and a
+0.5 ns step let the master latch of sky130_fd_sc_hd__dfrtp_1 take it. At a step of
+0.05 ns the same netlist held the flop's master and slave nodes as the cell intends, and
+a lone dfrtp_1 behind a clkbuf_8 with D rising 0.15 to 3 ns after its clock edge never
+slipped.
+
+Fix: the deck runs at a 0.1 ns step, where the first phase lasts 250 ns and follows
+the enable by one period. The flow bench now also fails when the enable does not come on
+the fourth clock edge after the reset, when the first phase does not follow it by one
+period, or when the first phase is not half the chop period.
