@@ -18,3 +18,12 @@ Fix: the deck runs at a 0.1 ns step, where the first phase lasts 250 ns and foll
 the enable by one period. The flow bench now also fails when the enable does not come on
 the fourth clock edge after the reset, when the first phase does not follow it by one
 period, or when the first phase is not half the chop period.
+
+The same slip was seen first in the CHOP synchroniser of commit 9293dd2, whose clear was
+CHOP ANDed with the reset synchroniser's second stage and so was released about 2 ns after
+a clock edge. It was taken for a removal race, and the clear was changed to CHOP ANDed
+with the always-on reset, with the reset synchroniser's output at the first stage's D.
+Rerun at a 0.1 ns step, the netlist of commit 9293dd2 also enables on the fourth edge with
+a full first phase, so the slip did not call for that change. The change is kept because
+it leaves no removal check between registers of the logic, where the flow had found
+0.64 ns of slack at the slow corner and 0.40 ns at the fast one.
