@@ -6,13 +6,14 @@ in the RTL, but the chop clock first rose on the falling clock edge that followe
 its first high phase lasted 150 ns instead of 250 ns. From the second phase on it
 toggled on rising edges with a duty of 0.5000, which the first divider check, measured
 from the second chop period, passed. With HOLD_SLACK_MARGIN raised from 0.1 to 0.5 ns in
-flow/config.mk the same run read a ratio of 1.0.
+flow/config.mk the same run, still at 0.5 ns, read a ratio of 1.0. It was not repeated
+at a finer step, and the margin was set back to 0.1 ns.
 
-Cause: the time step. The divider flop's D rises about 0.3 ns after its clock edge, and a
-0.5 ns step let the master latch of sky130_fd_sc_hd__dfrtp_1 take it. At a step of
-0.05 ns the same netlist held the flop's master and slave nodes as the cell intends, and
-a lone dfrtp_1 behind a clkbuf_8 with D rising 0.15 to 3 ns after its clock edge never
-slipped.
+Cause: the time step. The divider flop's D rises about 0.3 ns after its clock edge,
+inside one 0.5 ns step, and the coarse run carried it to Q on the falling edge that
+followed. At a step of 0.05 ns the same netlist held the master and slave nodes of
+sky130_fd_sc_hd__dfrtp_1 as the cell intends, and a lone dfrtp_1 behind a clkbuf_8 with
+D rising 0.15 to 3 ns after its clock edge never slipped.
 
 Fix: the deck runs at a 0.1 ns step, where the first phase lasts 250 ns and follows
 the enable by one period. The flow bench now also fails when the enable does not come on
