@@ -27,7 +27,15 @@ file mkdir $work
 set env(LOGIC_ROOT) $root
 set make [list make -C $env(FLOW_HOME) DESIGN_CONFIG=$root/flow/config.mk WORK_HOME=$work NUM_CORES=2]
 exec {*}$make >& $work/make.log
-exec {*}$make drc >& $work/drc.log
+
+# the platform's DRC deck asks for four threads, so a copy in the work folder asks for one
+set deck [slurp $env(FLOW_HOME)/platforms/sky130hd/drc/sky130hd.lydrc]
+if {[regsub -line {^threads\(\d+\)$} $deck "threads(1)" deck] != 1} {
+    puts stderr "no threads line in the platform's DRC deck"
+    exit 1
+}
+spill $work/sky130hd.lydrc $deck
+exec {*}$make drc KLAYOUT_DRC_FILE=$work/sky130hd.lydrc >& $work/drc.log
 
 # slack with one corner loaded at a time
 set env(LOGIC_RESULTS) $results
