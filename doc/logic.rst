@@ -73,7 +73,7 @@ Results
 -------
 
 The figures below come from `make logic` and `make flow` (signoff sim of the benches logic
-and flow, no corners) on commit 41a9734.
+and flow, no corners) on commit e947651.
 
 .. list-table::
    :header-rows: 1
@@ -139,5 +139,5 @@ constant at 1.8 V, a 4 MHz clock of 40 % duty with 5 ns edges, and every input t
 outputs couple up to 0.24 V at clock edges while the reset is asserted. The wake-up of the logic inside the macro, with the flops' storage
 nodes preset to all ones and to all zeros, has not been run.
 
-The routed block measures 40 by 40 um with a core of 32 by 32 um. It holds 5 flops, 3 gates,
-4 clock buffers, 5 port and hold buffers, and decap cells in the rest of the rows.
+The routed block measures 40 by 40 um with a core of 32 by 32 um. It holds 5 flops, 2 gates, a
+tie cell, 4 clock buffers, 4 port buffers, and decap cells in the rest of the rows.
