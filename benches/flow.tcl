@@ -1,4 +1,3 @@
-# the chop logic through the kit's OpenROAD flow, then its routed netlist in ngspice
 source benches/meas/flow.tcl
 source flow/gate_spice.tcl
 

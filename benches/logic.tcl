@@ -1,4 +1,3 @@
-# the chop logic's self-checking bench in Icarus
 source benches/meas/logic.tcl
 
 set work [file join [pwd] build logic]

@@ -65,9 +65,10 @@ Reset sequence
    synchroniser is released on the second rising clock edge after that.
 4. With CHOP high, chop_enable rises on the fourth rising edge after reset_n rises, and
    the chop clock rises on the fifth and then toggles on every edge.
-5. CHOP falling, or reset_n falling, clears chop_enable and the chop clock at once. CHOP
-   rising starts the sequence again from step 4, counted from the second edge after CHOP
-   rises.
+5. CHOP falling, or reset_n falling, clears chop_enable and the chop clock at once.
+   When CHOP rises again, chop_enable follows on the second rising edge of the restarted
+   oscillator, or on the fourth if the reset synchroniser has not yet seen two edges since
+   reset_n rose, and the chop clock rises one edge later.
 
 Results
 -------
