@@ -124,7 +124,7 @@ and flow, no corners) on commit e947651.
 The Icarus bench runs 8000 oscillator periods with CHOP changing at random times and
 24 power cycles, with a fixed seed, and checks the outputs every nanosecond against a
 reference model counted in clock edges. The oscillator clock in the bench has a duty of
-36 %. In each power cycle every flop is forced unknown while VDDL is off and reset_n is
+36 %, and in the second half of the run it stops while CHOP is low, as aroref_osc does. In each power cycle every flop is forced unknown while VDDL is off and reset_n is
 held, and the outputs must be known once VDDL returns.
 
 The flow clock is constrained at 10 ns, 25 times faster than the oscillator, with a 5 %

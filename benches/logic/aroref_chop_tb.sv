@@ -201,10 +201,11 @@ module aroref_chop_tb;
         #0.5;
         reset_hold = 3;
 
+        // in the second half the oscillator runs only with CHOP high, as in the macro
         for (int count = 0; count < Cycles; count++) begin
             if (count % (Cycles / PowerCycles) == Cycles / PowerCycles / 2)
                 power_cycle();
-            period(1'b1);
+            period(count < Cycles / 2 || chop);
         end
 
         if (duty_errors > 0)
