@@ -74,7 +74,7 @@ Results
 -------
 
 The figures below come from `make logic` and `make flow` (signoff sim of the benches logic
-and flow, no corners) on commit e947651.
+and flow, no corners) on commit 00399d1.
 
 .. list-table::
    :header-rows: 1
