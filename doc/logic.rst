@@ -137,7 +137,13 @@ the hold check between the two stages of the CHOP synchroniser.
 The routed netlist, with its decap and tap cells, was simulated only at tt with VDDL
 constant at 1.8 V, a 4 MHz clock of 40 % duty with 5 ns edges, and every input through
 1 kOhm. The run needs a time step of 0.1 ns (doc/notes/chop-first-phase.md). The held
-outputs couple up to 0.24 V at clock edges while the reset is asserted. The wake-up of the logic inside the macro, with the flops' storage
+outputs couple up to 0.24 V at clock edges while the reset is asserted.
+
+The same deck was also run by hand on the netlist of commit 00399d1 at ss, 1.62 V,
+-20 C and at ff, 1.98 V, 85 C, with the header's corner, the supply and the temperature
+changed. Both divide by 2.0000 with a duty of 0.4999 to 0.5000, enable 3.87 periods
+after reset_n rises and start the chop clock one period later. The held outputs couple
+up to 0.16 V at ss and 0.40 V at ff. These runs are not part of the flow bench. The wake-up of the logic inside the macro, with the flops' storage
 nodes preset to all ones and to all zeros, has not been run.
 
 The routed block measures 40 by 40 um with a core of 32 by 32 um. It holds 5 flops, 2 gates, a
