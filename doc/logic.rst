@@ -141,7 +141,7 @@ outputs couple up to 0.24 V at clock edges while the reset is asserted.
 
 The same deck was also run by hand on the netlist of commit 00399d1 at ss, 1.62 V,
 -20 C and at ff, 1.98 V, 85 C, with the header's corner, the supply and the temperature
-changed. Both divide by 2.0000 with a duty of 0.4999 to 0.5000, enable 3.87 periods
+changed. Both divide by 2.0000 with a duty of 0.5000, enable 3.87 periods
 after reset_n rises and start the chop clock one period later. The held outputs couple
 up to 0.16 V at ss and 0.40 V at ff. These runs are not part of the flow bench. The wake-up of the logic inside the macro, with the flops' storage
 nodes preset to all ones and to all zeros, has not been run.
