@@ -73,8 +73,8 @@ Reset sequence
 Results
 -------
 
-The figures below come from `make logic` and `make flow` (signoff sim of the benches logic
-and flow, no corners) on commit 00399d1.
+The figures below come from ``make logic`` and ``make flow`` (signoff sim of the benches
+logic and flow, no corners) on commit 00399d1.
 
 .. list-table::
    :header-rows: 1
@@ -124,8 +124,9 @@ and flow, no corners) on commit 00399d1.
 The Icarus bench runs 8000 oscillator periods with CHOP changing at random times and
 24 power cycles, with a fixed seed, and checks the outputs every nanosecond against a
 reference model counted in clock edges. The oscillator clock in the bench has a duty of
-36 %, and in the second half of the run it stops while CHOP is low, as aroref_osc does. In each power cycle every flop is forced unknown while VDDL is off and reset_n is
-held, and the outputs must be known once VDDL returns.
+36 %, and in the second half of the run it stops while CHOP is low, as aroref_osc does.
+In each power cycle every flop is forced unknown while VDDL is off and reset_n is held,
+and the outputs must be known once VDDL returns.
 
 The flow clock is constrained at 10 ns, 25 times faster than the oscillator, with a 5 %
 early and late derate on cell and net delays. Slack is read with one corner loaded at a
@@ -134,7 +135,7 @@ platform's rules, and not a maximum and a minimum RC. The slow corner uses the k
 ss_n40C_1v60 Liberty and the fast corner ff_100C_1v95. The worst path at both corners is
 the hold check between the two stages of the CHOP synchroniser.
 
-The routed netlist, with its decap and tap cells, was simulated only at tt with VDDL
+The flow bench simulates the routed netlist, with its decap and tap cells, at tt with VDDL
 constant at 1.8 V, a 4 MHz clock of 40 % duty with 5 ns edges, and every input through
 1 kOhm. The run needs a time step of 0.1 ns (doc/notes/chop-first-phase.md). The held
 outputs couple up to 0.24 V at clock edges while the reset is asserted.
@@ -143,8 +144,11 @@ The same deck was also run by hand on the netlist of commit 00399d1 at ss, 1.62 
 -20 C and at ff, 1.98 V, 85 C, with the header's corner, the supply and the temperature
 changed. Both divide by 2.0000 with a duty of 0.5000, enable 3.87 periods
 after reset_n rises and start the chop clock one period later. The held outputs couple
-up to 0.16 V at ss and 0.40 V at ff. These runs are not part of the flow bench. The wake-up of the logic inside the macro, with the flops' storage
-nodes preset to all ones and to all zeros, has not been run.
+up to 0.16 V at ss and 0.40 V at ff. These runs are not part of the flow bench.
 
-The routed block measures 40 by 40 um with a core of 32 by 32 um. It holds 5 flops, 2 gates, a
-tie cell, 4 clock buffers, 4 port buffers, and decap cells in the rest of the rows.
+The wake-up of the logic inside the macro, with VDDL ramping behind its header and the
+flops' storage nodes preset to all ones and to all zeros, has not been run.
+
+The routed block measures 40 by 40 um with a core of 32 by 32 um. It holds 5 flops,
+2 gates, a tie cell, 4 clock buffers, 4 port buffers, and decap cells in the rest of the
+rows.
