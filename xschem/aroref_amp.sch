@@ -16,8 +16,8 @@ C {devices/iopin.sym} -400 220 0 0 {name=pB lab=B}
 C {devices/ipin.sym} -400 260 0 0 {name=pWAKE lab=WAKE}
 T {tail and bias filter} -60 -200 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=tail
-L=4
-W=2
+L=2
+W=16
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -129,7 +129,7 @@ lvt keeps D1 above the tail at 1.62 V and -20 C} 1000 90 0 0 0.25 0.25 {}
 T {second stage} 1650 -200 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1700 0 0 0 {name=cs
 L=4
-W=4
+W=16
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -146,8 +146,8 @@ N 1720 -30 1720 -50 {}
 C {devices/lab_pin.sym} 1720 -50 0 1 {name=l19 sig_type=std_logic lab=VDD}
 N 1720 0 1720 -30 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1700 200 0 0 {name=nl
-L=4
-W=4
+L=2
+W=128
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"

@@ -39,8 +39,8 @@ C {devices/lab_pin.sym} 120 0 0 0 {name=l4 sig_type=std_logic lab=VGP}
 T {uncascoded seed copy of I_P (1.1 uA)
 VBN appears as soon as VGP moves} 120 70 0 0 0.25 0.25 {layer=8}
 C {sky130_fd_pr/nfet_01v8.sym} 160 240 0 0 {name=nd
-L=4
-W=2
+L=2
+W=64
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -62,10 +62,9 @@ N 140 240 120 240 {lab=VBN}
 C {devices/lab_pin.sym} 120 240 0 0 {name=l8 sig_type=std_logic lab=VBN}
 T {VBN diode, non-lvt L>=1
 off in power-down} 120 310 0 0 0.25 0.25 {layer=8}
-T {cascode bias} 460 -120 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8.sym} 580 0 0 0 {name=pd
-L=8
-W=1
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 580 -240 0 0 {name=rs
+L=16
+W=10
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -74,11 +73,34 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_lvt
 spiceprefix=X
 }
-N 600 -30 600 -50 {lab=VDD}
-C {devices/lab_pin.sym} 600 -50 0 1 {name=l9 sig_type=std_logic lab=VDD}
+N 600 -270 600 -290 {lab=VDD}
+C {devices/lab_pin.sym} 600 -290 0 1 {name=l80 sig_type=std_logic lab=VDD}
+N 600 -210 600 -190 {lab=VBPR}
+C {devices/lab_pin.sym} 600 -190 0 1 {name=l81 sig_type=std_logic lab=VBPR}
+N 600 -240 650 -240 {lab=VDD}
+C {devices/lab_pin.sym} 650 -240 0 1 {name=l82 sig_type=std_logic lab=VDD}
+N 560 -240 540 -240 {lab=VGP}
+C {devices/lab_pin.sym} 540 -240 0 0 {name=l83 sig_type=std_logic lab=VGP}
+T {cascode bias} 460 -120 0 0 0.4 0.4 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 580 0 0 0 {name=rc
+L=3
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+N 600 -30 600 -50 {lab=VBPR}
+C {devices/lab_pin.sym} 600 -50 0 1 {name=l9 sig_type=std_logic lab=VBPR}
 N 600 30 600 50 {lab=VBPC}
 C {devices/lab_pin.sym} 600 50 0 1 {name=l10 sig_type=std_logic lab=VBPC}
 N 600 0 650 0 {lab=VDD}
@@ -88,8 +110,8 @@ C {devices/lab_pin.sym} 540 0 0 0 {name=l12 sig_type=std_logic lab=VBPC}
 T {weak diode leaves 0.25 to 0.4 V
 across every lvt source} 540 70 0 0 0.25 0.25 {layer=8}
 C {sky130_fd_pr/nfet_01v8.sym} 580 240 0 0 {name=nc
-L=4
-W=2
+L=2
+W=32
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -479,8 +501,8 @@ C {devices/lab_pin.sym} 3740 410 0 1 {name=l_tu2_S sig_type=std_logic lab=T2}
 C {devices/lab_pin.sym} 3740 470 0 1 {name=l_tu2_D sig_type=std_logic lab=TRIP}
 T {trip reference, 0.18 to 0.49 uA} 3700 485 0 0 0.25 0.25 {layer=8}
 C {sky130_fd_pr/nfet_01v8.sym} 3720 680 0 0 {name=td
-L=20
-W=2
+L=2
+W=12.8
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"

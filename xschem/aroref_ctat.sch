@@ -13,7 +13,7 @@ C {devices/opin.sym} -200 200 0 0 {name=p6 lab=VGC}
 T {ctat amplifier} 40 -120 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 160 0 0 0 {name=la
 L=10
-W=2
+W=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -37,7 +37,7 @@ T {lvt load leaves the pair in saturation
 at 1.62 V and -20 C} 120 70 0 0 0.25 0.25 {layer=8}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 520 0 0 0 {name=lb
 L=10
-W=2
+W=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -58,8 +58,8 @@ C {devices/lab_pin.sym} 590 0 0 1 {name=l7 sig_type=std_logic lab=VDD}
 N 500 0 480 0 {lab=DA}
 C {devices/lab_pin.sym} 480 0 0 0 {name=l8 sig_type=std_logic lab=DA}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 160 240 0 0 {name=ma
-L=8
-W=10
+L=2
+W=40
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -82,8 +82,8 @@ C {devices/lab_pin.sym} 120 240 0 0 {name=l12 sig_type=std_logic lab=Z}
 T {80 um2 pair, 0.9 mV offset sigma
 reaches VREF x0.64} 120 310 0 0 0.25 0.25 {layer=8}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 520 240 0 0 {name=mb
-L=8
-W=10
+L=2
+W=40
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -106,8 +106,8 @@ C {devices/lab_pin.sym} 480 240 0 0 {name=l16 sig_type=std_logic lab=A}
 T {senses A at a gate
 draws nothing from the core} 480 310 0 0 0.25 0.25 {layer=8}
 C {sky130_fd_pr/nfet_01v8.sym} 160 480 0 0 {name=tail
-L=4
-W=2
+L=2
+W=64
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"

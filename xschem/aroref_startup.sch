@@ -175,7 +175,7 @@ C {devices/lab_pin.sym} 1430 0 0 1 {name=l27 sig_type=std_logic lab=VDD}
 N 1340 0 1320 0 {lab=VGP}
 C {devices/lab_pin.sym} 1320 0 0 0 {name=l28 sig_type=std_logic lab=VGP}
 T {0.24 uA copy of I_P} 1320 70 0 0 0.25 0.25 {layer=8}
-C {sky130_fd_pr/pfet_01v8.sym} 1360 240 0 0 {name=sen2
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1360 240 0 0 {name=sen2
 L=1
 W=4
 nf=1
@@ -186,7 +186,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_lvt
 spiceprefix=X
 }
 N 1380 210 1380 190 {lab=SC}
@@ -435,7 +435,7 @@ T {follower sources current into A (DR3)} 2520 310 0 0 0.25 0.25 {layer=8}
 T {CTAT current sensed below a cascode} 2880 -120 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2920 0 0 0 {name=sc1
 L=16
-W=2
+W=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -452,7 +452,7 @@ C {devices/lab_pin.sym} 2940 0 0 1 {name=l_sc1_B sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 2940 -30 0 1 {name=l_sc1_S sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 2940 30 0 1 {name=l_sc1_D sig_type=std_logic lab=SCC}
 T {0.28 uA copy of I_C, one tenth of P_Z} 2900 45 0 0 0.25 0.25 {layer=8}
-C {sky130_fd_pr/pfet_01v8.sym} 2920 240 0 0 {name=sc2
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2920 240 0 0 {name=sc2
 L=1
 W=4
 nf=1
@@ -463,7 +463,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 2900 240 0 0 {name=l_sc2_G sig_type=std_logic lab=VBPC}
