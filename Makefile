@@ -45,6 +45,7 @@ signoff: netlists layout
 	signoff run $(CONFIG)
 
 # crossings of the specification's ranges, recorded in doc/crossings.md
+# headroom runs at the fast case at 1.62 V alone, since the slow corner is its row
 CROSSINGS := ss_low_rc ff_high_rc ff_low_supply sf_cold fs_cold
 CROSSING_BENCHES := powerup startup loop_ptat loop_ctat trim
 JOBS ?= 4
@@ -57,6 +58,8 @@ crossings: netlists layout
 	      > build/crossings/$$bench.$$corner.txt 2>&1 || exit 1; \
 	  done; \
 	done
+	signoff sim records/crossings.toml headroom --corner ff_low_supply -j $(JOBS) --samples 0 \
+	  > build/crossings/headroom.ff_low_supply.txt 2>&1 || exit 1
 	grep -h '^row' build/crossings/*.txt
 
 # wake-up at the slow corner on the restored resistor models

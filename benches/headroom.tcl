@@ -10,37 +10,16 @@ namespace eval headroom {
     variable start 39e-6
 }
 
-# instance path of each leaf cell in the deck, from the top level's own subcircuit
-proc headroom::paths {} {
-    variable top
-    set paths [dict create]
-    set lines [meas::netlist_lines [spice::read_file $top]]
-    set first [lsearch -regexp $lines {(?i)^\.subckt\s+aroref\s}]
-    if {$first < 0} {
-        error "headroom: no subcircuit aroref in $top"
-    }
-    foreach line [lrange $lines $first+1 end] {
-        if {[regexp -nocase {^\.ends} $line]} {
-            break
-        }
-        set words [regexp -all -inline {\S+} [string tolower $line]]
-        if {[string match x* [lindex $words 0]]} {
-            dict lappend paths [lindex $words end] xdut.[lindex $words 0]
-        }
-    }
-    return $paths
-}
-
 trial::main {
     trial::setup
     set folder [spice::setting SIGNOFF_DIR]
     set netlist [spice::read_file [spice::setting SIGNOFF_NETLIST]]
-    set paths [headroom::paths]
+    set paths [meas::cell_paths [spice::read_file $headroom::top] aroref]
 
     # stack devices of every cell, under each instance of it
     set devices {}
     set vectors {}
-    dict for {cell nets} $meas::stack_nets {
+    foreach cell [dict keys $meas::stack_nets] {
         if {![dict exists $paths $cell]} {
             error "headroom: cell $cell is not in $headroom::top"
         }
@@ -80,14 +59,12 @@ trial::main {
         [spice::vector $data v(xdut.b)] [spice::vector $data v(xdut.xcore.e2)] $headroom::check]
     trial::require_start $check "30 us after the ramp"
 
+    set table [meas::headroom_table $data $devices]
     set margins [dict create]
     set lines [list "# device vds_v vdsat_v margin_v"]
-    foreach device $devices {
-        lassign $device name vds vdsat
-        set vds [lindex [spice::vector $data $vds] end]
-        set vdsat [lindex [spice::vector $data $vdsat] end]
-        dict set margins $name [meas::headroom $vds $vdsat $name]
-        lappend lines "$name $vds $vdsat [dict get $margins $name]"
+    dict for {name row} $table {
+        dict set margins $name [lindex $row 2]
+        lappend lines "$name $row"
     }
     spice::write_file [file join $folder headroom_devices.txt] [join $lines \n]\n
 

@@ -10,7 +10,8 @@ rpd pd_drv pd 1k
 * op alone can settle on the zero-current state or on a false point of res_xhigh_po,
 * so the nodes start from the end of a tt power-up transient
 .nodeset v(xdut.a)=0.7 v(xdut.b)=0.7 v(xdut.z)=0.7 v(xdut.xcore.e2)=0.646 v(vref)=0.8
-.nodeset v(xdut.vgp)={vdd-0.755} v(xdut.vgc)={vdd-0.793} v(xdut.vbn)=0.694
+.nodeset v(xdut.vgp)={vdd-0.754} v(xdut.vgc)={vdd-0.696} v(xdut.vbpc)={vdd-1.01} v(xdut.vbn)=0.481
+.nodeset v(xdut.tail)=0.281 v(xdut.xctat.t)=0.309 v(xdut.xbias.vbpr)={vdd-0.1} v(xdut.xctat.da)={vdd-0.646}
 
 .control
 op

@@ -35,9 +35,10 @@ C {devices/lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=VBN}
 N 20 30 20 50 {}
 C {devices/lab_pin.sym} 20 50 0 1 {name=l3 sig_type=std_logic lab=VSS}
 N 20 0 20 30 {}
-T {1.1 uA tail, 1:1 with the bias diode
-non-lvt with L >= 1 blocks the lvt
-pair in power-down} -60 90 0 0 0.25 0.25 {}
+T {0.28 uA tail, a quarter of the bias diode,
+so that the lvt pair's VGS leaves the tail
+150 mV above VDSAT at 85 C; non-lvt with
+L >= 1 blocks the lvt pair in power-down} -60 90 0 0 0.25 0.25 {}
 C {sky130_fd_pr/res_xhigh_po_0p35.sym} 450 -20 2 0 {name=rf
 L=44
 model=res_xhigh_po_0p35
@@ -168,7 +169,7 @@ N 1720 100 1720 170 {}
 C {devices/lab_pin.sym} 1720 100 0 1 {name=l22 sig_type=std_logic lab=VGP}
 T {same current density as the load,
 so D2 = D1 (no systematic offset)} 1860 -20 0 0 0.25 0.25 {}
-T {2.2 uA second-stage load} 1860 190 0 0 0.25 0.25 {}
+T {2.2 uA second-stage load, twice nd} 1860 190 0 0 0.25 0.25 {}
 T {miller compensation} 2300 -200 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_xhigh_po_2p85.sym} 2400 -20 2 0 {name=rz1
 L=17

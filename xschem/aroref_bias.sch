@@ -61,7 +61,9 @@ C {devices/lab_pin.sym} 230 240 0 1 {name=l7 sig_type=std_logic lab=VSS}
 N 140 240 120 240 {lab=VBN}
 C {devices/lab_pin.sym} 120 240 0 0 {name=l8 sig_type=std_logic lab=VBN}
 T {VBN diode, non-lvt L>=1
-off in power-down} 120 310 0 0 0.25 0.25 {layer=8}
+off in power-down; W/L of 32 keeps
+every sink on VBN in weak inversion
+with a VDSAT near 50 mV} 120 310 0 0 0.25 0.25 {layer=8}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 580 -240 0 0 {name=rs
 L=16
 W=10
@@ -107,8 +109,13 @@ N 600 0 650 0 {lab=VDD}
 C {devices/lab_pin.sym} 650 0 0 1 {name=l11 sig_type=std_logic lab=VDD}
 N 560 0 540 0 {lab=VBPC}
 C {devices/lab_pin.sym} 540 0 0 0 {name=l12 sig_type=std_logic lab=VBPC}
-T {weak diode leaves 0.25 to 0.4 V
-across every lvt source} 540 70 0 0 0.25 0.25 {layer=8}
+T {wide-swing replica: rs, a copy of the
+PTAT source at half its density, sits in
+triode, and rc, a lvt cascode at about 70
+times the density of the leg cascodes,
+puts VBPC 0.26 V below VGP at tt, which
+leaves 150 mV on the sources and on the
+cascodes at 1.62 V from -20 to 85 C} 540 70 0 0 0.25 0.25 {layer=8}
 C {sky130_fd_pr/nfet_01v8.sym} 580 240 0 0 {name=nc
 L=2
 W=32
@@ -131,7 +138,7 @@ N 600 240 650 240 {lab=VSS}
 C {devices/lab_pin.sym} 650 240 0 1 {name=l15 sig_type=std_logic lab=VSS}
 N 560 240 540 240 {lab=VBN}
 C {devices/lab_pin.sym} 540 240 0 0 {name=l16 sig_type=std_logic lab=VBN}
-T {1.1 uA into the cascode bias diode} 540 310 0 0 0.25 0.25 {layer=8}
+T {0.55 uA, half of nd, into the replica} 540 310 0 0 0.25 0.25 {layer=8}
 T {filters} 880 -120 0 0 0.4 0.4 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 0 0 0 {name=cbp model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 N 1000 -30 1000 -50 {lab=VBPC}
@@ -518,7 +525,7 @@ C {devices/lab_pin.sym} 3700 680 0 0 {name=l_td_G sig_type=std_logic lab=VBN}
 C {devices/lab_pin.sym} 3740 680 0 1 {name=l_td_B sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 3740 650 0 1 {name=l_td_D sig_type=std_logic lab=TRIP}
 C {devices/lab_pin.sym} 3740 710 0 1 {name=l_td_S sig_type=std_logic lab=VSS}
-T {a fifth of the density of nd, so TRIP
+T {a fifth of the density of nd (W/L 6.4), so TRIP
 falls once VBN is above its final value} 3700 725 0 0 0.25 0.25 {layer=8}
 T {bias wake} 4080 -120 0 0 0.4 0.4 {}
 C {sky130_fd_pr/nfet_01v8.sym} 4160 0 0 0 {name=wk

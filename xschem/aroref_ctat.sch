@@ -34,7 +34,8 @@ C {devices/lab_pin.sym} 230 0 0 1 {name=l3 sig_type=std_logic lab=VDD}
 N 140 0 120 0 {lab=DA}
 C {devices/lab_pin.sym} 120 0 0 0 {name=l4 sig_type=std_logic lab=DA}
 T {lvt load leaves the pair in saturation
-at 1.62 V and -20 C} 120 70 0 0 0.25 0.25 {layer=8}
+at 1.62 V and -20 C; W = 4 keeps lb 150 mV
+above VDSAT under VGC at ff, 85 C} 120 70 0 0 0.25 0.25 {layer=8}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 520 0 0 0 {name=lb
 L=10
 W=4
@@ -80,7 +81,8 @@ C {devices/lab_pin.sym} 230 240 0 1 {name=l11 sig_type=std_logic lab=VSS}
 N 140 240 120 240 {lab=Z}
 C {devices/lab_pin.sym} 120 240 0 0 {name=l12 sig_type=std_logic lab=Z}
 T {80 um2 pair, 0.9 mV offset sigma
-reaches VREF x0.64} 120 310 0 0 0.25 0.25 {layer=8}
+reaches VREF x0.64; L = 2 lowers VGS
+by 0.1 V for the tail's headroom} 120 310 0 0 0.25 0.25 {layer=8}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 520 240 0 0 {name=mb
 L=2
 W=40
@@ -107,7 +109,7 @@ T {senses A at a gate
 draws nothing from the core} 480 310 0 0 0.25 0.25 {layer=8}
 C {sky130_fd_pr/nfet_01v8.sym} 160 480 0 0 {name=tail
 L=2
-W=64
+W=32
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -127,7 +129,8 @@ N 180 480 230 480 {lab=VSS}
 C {devices/lab_pin.sym} 230 480 0 1 {name=l19 sig_type=std_logic lab=VSS}
 N 140 480 120 480 {lab=VBN}
 C {devices/lab_pin.sym} 120 480 0 0 {name=l20 sig_type=std_logic lab=VBN}
-T {1.1 uA tail from VBN
+T {0.55 uA tail from VBN, half of nd, so the
+CTAT loop keeps its gain margin at fast, -20 C
 non-lvt L>=1 blocks the lvt pair in power-down} 120 550 0 0 0.25 0.25 {layer=8}
 T {compensation} 820 -120 0 0 0.4 0.4 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 940 0 0 0 {name=cg model=cap_mim_m3_1 W=80 L=80 MF=1 spiceprefix=X}

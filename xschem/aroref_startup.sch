@@ -198,7 +198,8 @@ C {devices/lab_pin.sym} 1430 240 0 1 {name=l31 sig_type=std_logic lab=SC}
 N 1340 240 1320 240 {lab=VBPC}
 C {devices/lab_pin.sym} 1320 240 0 0 {name=l32 sig_type=std_logic lab=VBPC}
 T {cascode, no current until VBPC has come down
-own well at SC, so that sen1 keeps 150 mV at 1.62 V, -20 C} 1320 310 0 0 0.25 0.25 {layer=8}
+own well at SC, so that sen1 keeps 150 mV at 1.62 V, -20 C
+lvt, as the leg cascodes that VBPC is made for} 1320 310 0 0 0.25 0.25 {layer=8}
 C {sky130_fd_pr/nfet_01v8.sym} 1360 480 0 0 {name=snd
 L=4
 W=1
@@ -471,7 +472,8 @@ C {devices/lab_pin.sym} 2940 240 0 1 {name=l_sc2_B sig_type=std_logic lab=SCC}
 C {devices/lab_pin.sym} 2940 210 0 1 {name=l_sc2_S sig_type=std_logic lab=SCC}
 C {devices/lab_pin.sym} 2940 270 0 1 {name=l_sc2_D sig_type=std_logic lab=SN2}
 T {cascode in its own well at SCC,
-so that sc1 keeps 150 mV at 1.62 V, -20 C} 2900 285 0 0 0.25 0.25 {layer=8}
+so that sc1 keeps 150 mV at 1.62 V, -20 C
+lvt, as the leg cascodes} 2900 285 0 0 0.25 0.25 {layer=8}
 C {sky130_fd_pr/nfet_01v8.sym} 2920 480 0 0 {name=snd2
 L=4
 W=1

@@ -11,4 +11,5 @@ cload vref 0 10p
 * op alone has settled on a false point with E2 near -1e9 V, so the nodes start from the end
 * of a tt power-up transient, the gates referred to the supply
 .nodeset v(a)=0.7 v(b)=0.7 v(z)=0.7 v(xcore.e2)=0.646 v(vref)=0.8
-.nodeset v(vgp)={vdd-0.755} v(vgc)={vdd-0.793} v(vbn)=0.694
+.nodeset v(vgp)={vdd-0.754} v(vgc)={vdd-0.696} v(vbpc)={vdd-1.01} v(vbn)=0.481
+.nodeset v(tail)=0.281 v(xctat.t)=0.309 v(xbias.vbpr)={vdd-0.1} v(xctat.da)={vdd-0.646}

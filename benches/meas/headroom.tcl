@@ -1,4 +1,5 @@
 source [file join [file dirname [info script]] trace.tcl]
+source [file join [file dirname [info script]] .. lib spice.tcl]
 
 namespace eval meas {
     # Gate lines of the stack devices in each cell, and the drains of devices that work
@@ -97,6 +98,27 @@ proc meas::headroom_vectors {path device} {
     list "${inner}\[vds\]" "${inner}\[vdsat\]"
 }
 
+# instance paths of the leaf cells under xdut, from the top level's own subcircuit in text,
+# as a dict from cell to a list of paths
+proc meas::cell_paths {text top} {
+    set lines [netlist_lines $text]
+    set first [lsearch -regexp $lines "(?i)^\\.subckt\\s+${top}(\\s|\$)"]
+    if {$first < 0} {
+        error "meas: no subcircuit $top in the top level"
+    }
+    set paths [dict create]
+    foreach line [lrange $lines $first+1 end] {
+        if {[regexp -nocase {^\.ends} $line]} {
+            return $paths
+        }
+        set words [regexp -all -inline {\S+} [string tolower $line]]
+        if {[string match x* [lindex $words 0]]} {
+            dict lappend paths [lindex $words end] xdut.[lindex $words 0]
+        }
+    }
+    error "meas: subcircuit $top has no .ends"
+}
+
 # VDS less VDSAT of a device in volts, magnitudes for either polarity
 proc meas::headroom {vds vdsat what} {
     number $vds "vds of $what"
@@ -117,4 +139,18 @@ proc meas::least_headroom {margins} {
         }
     }
     return $least
+}
+
+# Headroom of each device at the last point of a trace dict from wrdata. devices holds
+# lists of name, vds vector and vdsat vector; the result is a dict from name to vds,
+# vdsat and margin.
+proc meas::headroom_table {data devices} {
+    set table [dict create]
+    foreach device $devices {
+        lassign $device name vds_vector vdsat_vector
+        set vds [lindex [spice::vector $data $vds_vector] end]
+        set vdsat [lindex [spice::vector $data $vdsat_vector] end]
+        dict set table $name [list $vds $vdsat [headroom $vds $vdsat $name]]
+    }
+    return $table
 }
