@@ -64,7 +64,7 @@ trial::main {
     set lines [list "# device vds_v vdsat_v margin_v"]
     dict for {name row} $table {
         dict set margins $name [lindex $row 2]
-        lappend lines "$name $row"
+        lappend lines [format "%s %.6g %.6g %.6g" $name {*}$row]
     }
     spice::write_file [file join $folder headroom_devices.txt] [join $lines \n]\n
 

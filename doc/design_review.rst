@@ -254,3 +254,32 @@ was dropped (WR2, WR3). The wake latch of prototype 8 was built with the fixes b
      - minor
      - No circuit change. The measured spread holds the limit.
      - row untrimmed_spread (40 samples, slow, 1.62 V, 27 C)
+
+Review of the model landing
+---------------------------
+
+The signed-off design was read as netlists, operating points and traces after the model
+and the datasheet landed. The finding below changed the bias of the stacks
+(doc/notes/stack-headroom.md).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 9 33 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RV8
+     - At ss, 1.62 V and 85 C the op-amp tail keeps -4 mV of VDS less VDSAT and the
+       VBPC sink -21 mV (-62 mV at ff, 1.62 V, 85 C), and at -20 C the CTAT leg source
+       37 mV. VBPC sits near 0.15 V because its regular-threshold diode needs a VSG of
+       1.49 V, so no stack keeps the 150 mV that mismatch and the trough of the
+       interference sine need.
+     - serious
+     - The cascodes and the trim switches are lvt, VBPC comes from a wide-swing replica
+       of a PTAT source and a lvt cascode, and every sink on VBN is in weak inversion,
+       the op-amp tail at a quarter of the bias diode.
+     - row headroom at the slow corner, -20 and 85 C, and the crossing ff_low_supply
+       (records/crossings.toml)

@@ -171,15 +171,15 @@ T {same current density as the load,
 so D2 = D1 (no systematic offset)} 1860 -20 0 0 0.25 0.25 {}
 T {2.2 uA second-stage load, twice nd} 1860 190 0 0 0.25 0.25 {}
 T {miller compensation} 2300 -200 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_xhigh_po_2p85.sym} 2400 -20 2 0 {name=rz1
+C {sky130_fd_pr/res_xhigh_po_1p41.sym} 2400 -20 2 0 {name=rz1
 L=17
-model=res_xhigh_po_2p85
+model=res_xhigh_po_1p41
 spiceprefix=X
 mult=1
 }
-C {sky130_fd_pr/res_xhigh_po_2p85.sym} 2400 80 2 0 {name=rz2
+C {sky130_fd_pr/res_xhigh_po_1p41.sym} 2400 80 2 0 {name=rz2
 L=17
-model=res_xhigh_po_2p85
+model=res_xhigh_po_1p41
 spiceprefix=X
 mult=1
 }
@@ -187,9 +187,9 @@ N 2400 10 2400 30 {}
 N 2400 30 2400 50 {}
 C {devices/lab_pin.sym} 2400 30 0 0 {name=l23 sig_type=std_logic lab=RZ1}
 N 2420 -20 2420 80 {}
-C {sky130_fd_pr/res_xhigh_po_2p85.sym} 2400 180 2 0 {name=rz3
+C {sky130_fd_pr/res_xhigh_po_1p41.sym} 2400 180 2 0 {name=rz3
 L=17
-model=res_xhigh_po_2p85
+model=res_xhigh_po_1p41
 spiceprefix=X
 mult=1
 }
@@ -202,118 +202,119 @@ C {devices/lab_pin.sym} 2400 -70 0 1 {name=l25 sig_type=std_logic lab=VGP}
 C {devices/lab_pin.sym} 2420 -20 0 1 {name=l26 sig_type=std_logic lab=VSS}
 N 2400 210 2400 240 {}
 C {devices/lab_pin.sym} 2400 240 0 0 {name=l27 sig_type=std_logic lab=RZ3}
-C {sky130_fd_pr/res_xhigh_po_2p85.sym} 2300 400 2 0 {name=rz4
+C {sky130_fd_pr/res_xhigh_po_1p41.sym} 2300 400 2 0 {name=rz4
 L=17
-model=res_xhigh_po_2p85
+model=res_xhigh_po_1p41
 spiceprefix=X
 mult=1
 }
 C {devices/lab_pin.sym} 2300 370 0 0 {name=lrz4t sig_type=std_logic lab=RZ3}
 C {devices/lab_pin.sym} 2300 430 0 0 {name=lrz4b sig_type=std_logic lab=RZ4}
 C {devices/lab_pin.sym} 2320 400 0 1 {name=lrz4s sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_2p85.sym} 2400 400 2 0 {name=rz5
+C {sky130_fd_pr/res_xhigh_po_1p41.sym} 2400 400 2 0 {name=rz5
 L=17
-model=res_xhigh_po_2p85
+model=res_xhigh_po_1p41
 spiceprefix=X
 mult=1
 }
 C {devices/lab_pin.sym} 2400 370 0 0 {name=lrz5t sig_type=std_logic lab=RZ4}
 C {devices/lab_pin.sym} 2400 430 0 0 {name=lrz5b sig_type=std_logic lab=RZ5}
 C {devices/lab_pin.sym} 2420 400 0 1 {name=lrz5s sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_2p85.sym} 2500 400 2 0 {name=rz6
+C {sky130_fd_pr/res_xhigh_po_1p41.sym} 2500 400 2 0 {name=rz6
 L=17
-model=res_xhigh_po_2p85
+model=res_xhigh_po_1p41
 spiceprefix=X
 mult=1
 }
 C {devices/lab_pin.sym} 2500 370 0 0 {name=lrz6t sig_type=std_logic lab=RZ5}
 C {devices/lab_pin.sym} 2500 430 0 0 {name=lrz6b sig_type=std_logic lab=RZ6}
 C {devices/lab_pin.sym} 2520 400 0 1 {name=lrz6s sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_2p85.sym} 2600 400 2 0 {name=rz7
+C {sky130_fd_pr/res_xhigh_po_1p41.sym} 2600 400 2 0 {name=rz7
 L=17
-model=res_xhigh_po_2p85
+model=res_xhigh_po_1p41
 spiceprefix=X
 mult=1
 }
 C {devices/lab_pin.sym} 2600 370 0 0 {name=lrz7t sig_type=std_logic lab=RZ6}
 C {devices/lab_pin.sym} 2600 430 0 0 {name=lrz7b sig_type=std_logic lab=RZ7}
 C {devices/lab_pin.sym} 2620 400 0 1 {name=lrz7s sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_2p85.sym} 2700 400 2 0 {name=rz8
+C {sky130_fd_pr/res_xhigh_po_1p41.sym} 2700 400 2 0 {name=rz8
 L=17
-model=res_xhigh_po_2p85
+model=res_xhigh_po_1p41
 spiceprefix=X
 mult=1
 }
 C {devices/lab_pin.sym} 2700 370 0 0 {name=lrz8t sig_type=std_logic lab=RZ7}
 C {devices/lab_pin.sym} 2700 430 0 0 {name=lrz8b sig_type=std_logic lab=RZ8}
 C {devices/lab_pin.sym} 2720 400 0 1 {name=lrz8s sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_2p85.sym} 2800 400 2 0 {name=rz9
+C {sky130_fd_pr/res_xhigh_po_1p41.sym} 2800 400 2 0 {name=rz9
 L=17
-model=res_xhigh_po_2p85
+model=res_xhigh_po_1p41
 spiceprefix=X
 mult=1
 }
 C {devices/lab_pin.sym} 2800 370 0 0 {name=lrz9t sig_type=std_logic lab=RZ8}
 C {devices/lab_pin.sym} 2800 430 0 0 {name=lrz9b sig_type=std_logic lab=RZ9}
 C {devices/lab_pin.sym} 2820 400 0 1 {name=lrz9s sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_2p85.sym} 2300 560 2 0 {name=rz10
+C {sky130_fd_pr/res_xhigh_po_1p41.sym} 2300 560 2 0 {name=rz10
 L=17
-model=res_xhigh_po_2p85
+model=res_xhigh_po_1p41
 spiceprefix=X
 mult=1
 }
 C {devices/lab_pin.sym} 2300 530 0 0 {name=lrz10t sig_type=std_logic lab=RZ9}
 C {devices/lab_pin.sym} 2300 590 0 0 {name=lrz10b sig_type=std_logic lab=RZ10}
 C {devices/lab_pin.sym} 2320 560 0 1 {name=lrz10s sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_2p85.sym} 2400 560 2 0 {name=rz11
+C {sky130_fd_pr/res_xhigh_po_1p41.sym} 2400 560 2 0 {name=rz11
 L=17
-model=res_xhigh_po_2p85
+model=res_xhigh_po_1p41
 spiceprefix=X
 mult=1
 }
 C {devices/lab_pin.sym} 2400 530 0 0 {name=lrz11t sig_type=std_logic lab=RZ10}
 C {devices/lab_pin.sym} 2400 590 0 0 {name=lrz11b sig_type=std_logic lab=RZ11}
 C {devices/lab_pin.sym} 2420 560 0 1 {name=lrz11s sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_2p85.sym} 2500 560 2 0 {name=rz12
+C {sky130_fd_pr/res_xhigh_po_1p41.sym} 2500 560 2 0 {name=rz12
 L=17
-model=res_xhigh_po_2p85
+model=res_xhigh_po_1p41
 spiceprefix=X
 mult=1
 }
 C {devices/lab_pin.sym} 2500 530 0 0 {name=lrz12t sig_type=std_logic lab=RZ11}
 C {devices/lab_pin.sym} 2500 590 0 0 {name=lrz12b sig_type=std_logic lab=RZ12}
 C {devices/lab_pin.sym} 2520 560 0 1 {name=lrz12s sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_2p85.sym} 2600 560 2 0 {name=rz13
+C {sky130_fd_pr/res_xhigh_po_1p41.sym} 2600 560 2 0 {name=rz13
 L=17
-model=res_xhigh_po_2p85
+model=res_xhigh_po_1p41
 spiceprefix=X
 mult=1
 }
 C {devices/lab_pin.sym} 2600 530 0 0 {name=lrz13t sig_type=std_logic lab=RZ12}
 C {devices/lab_pin.sym} 2600 590 0 0 {name=lrz13b sig_type=std_logic lab=RZ13}
 C {devices/lab_pin.sym} 2620 560 0 1 {name=lrz13s sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_xhigh_po_2p85.sym} 2700 560 2 0 {name=rz14
+C {sky130_fd_pr/res_xhigh_po_1p41.sym} 2700 560 2 0 {name=rz14
 L=17
-model=res_xhigh_po_2p85
+model=res_xhigh_po_1p41
 spiceprefix=X
 mult=1
 }
 C {devices/lab_pin.sym} 2700 530 0 0 {name=lrz14t sig_type=std_logic lab=RZ13}
 C {devices/lab_pin.sym} 2700 590 0 0 {name=lrz14b sig_type=std_logic lab=RZ14}
 C {devices/lab_pin.sym} 2720 560 0 1 {name=lrz14s sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2650 180 0 0 {name=cc model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2650 180 0 0 {name=cc model=cap_mim_m3_1 W=22.6 L=22.6 MF=1 spiceprefix=X
 }
 N 2650 150 2650 130 {}
 C {devices/lab_pin.sym} 2650 130 0 1 {name=l28 sig_type=std_logic lab=D2}
 N 2650 210 2650 240 {}
 C {devices/lab_pin.sym} 2650 240 0 1 {name=l28b sig_type=std_logic lab=RZ14}
-T {nulling resistor of 14 segments,
-171 kOhm, well above 1/gm of the
-second stage, so its zero sits near
-crossover and adds phase lead} 2450 40 0 0 0.25 0.25 {}
-T {Miller 2 pF, top plate on D2
-PTAT loop crossover 0.23 to 0.32 MHz
-with 58 to 72 deg (loop_ptat)} 2720 120 0 0 0.25 0.25 {}
+T {nulling resistor of 14 segments of
+the 1.41 um poly, about 0.35 MOhm, well
+above 1/gm of the second stage, so its
+zero sits near crossover and adds phase lead} 2450 40 0 0 0.25 0.25 {}
+T {Miller 1 pF, top plate on D2, half of
+the first cut's with a quarter of its tail, so the
+PTAT loop crosses over at 0.13 to 0.2 MHz
+with 60 to 75 deg (loop_ptat)} 2720 120 0 0 0.25 0.25 {}
 T {input caps} 3100 -200 0 0 0.3 0.3 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 3200 0 0 0 {name=ca model=cap_mim_m3_1 W=45 L=45 MF=1 spiceprefix=X
 }

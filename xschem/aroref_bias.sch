@@ -66,7 +66,7 @@ every sink on VBN in weak inversion
 with a VDSAT near 50 mV} 120 310 0 0 0.25 0.25 {layer=8}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 580 -240 0 0 {name=rs
 L=16
-W=10
+W=30
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -109,16 +109,61 @@ N 600 0 650 0 {lab=VDD}
 C {devices/lab_pin.sym} 650 0 0 1 {name=l11 sig_type=std_logic lab=VDD}
 N 560 0 540 0 {lab=VBPC}
 C {devices/lab_pin.sym} 540 0 0 0 {name=l12 sig_type=std_logic lab=VBPC}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 740 0 0 0 {name=rc2
+L=3
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+N 760 -30 760 -50 {lab=VBPR}
+C {devices/lab_pin.sym} 760 -50 0 1 {name=l9_2 sig_type=std_logic lab=VBPR}
+N 760 30 760 50 {lab=VBPC}
+C {devices/lab_pin.sym} 760 50 0 1 {name=l10_2 sig_type=std_logic lab=VBPC}
+N 760 0 810 0 {lab=VDD}
+C {devices/lab_pin.sym} 810 0 0 1 {name=l11_2 sig_type=std_logic lab=VDD}
+N 720 0 700 0 {lab=VBPC}
+C {devices/lab_pin.sym} 700 0 0 0 {name=l12_2 sig_type=std_logic lab=VBPC}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 900 0 0 0 {name=rc3
+L=3
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+N 920 -30 920 -50 {lab=VBPR}
+C {devices/lab_pin.sym} 920 -50 0 1 {name=l9_3 sig_type=std_logic lab=VBPR}
+N 920 30 920 50 {lab=VBPC}
+C {devices/lab_pin.sym} 920 50 0 1 {name=l10_3 sig_type=std_logic lab=VBPC}
+N 920 0 970 0 {lab=VDD}
+C {devices/lab_pin.sym} 970 0 0 1 {name=l11_3 sig_type=std_logic lab=VDD}
+N 880 0 860 0 {lab=VBPC}
+C {devices/lab_pin.sym} 860 0 0 0 {name=l12_3 sig_type=std_logic lab=VBPC}
 T {wide-swing replica: rs, a copy of the
 PTAT source at half its density, sits in
-triode, and rc, a lvt cascode at about 70
-times the density of the leg cascodes,
+triode, and rc to rc3, lvt cascodes at about
+70 times the density of the leg cascodes
+(W = 0.42 each, as the narrow-width Vt counts),
 puts VBPC 0.26 V below VGP at tt, which
 leaves 150 mV on the sources and on the
 cascodes at 1.62 V from -20 to 85 C} 540 70 0 0 0.25 0.25 {layer=8}
 C {sky130_fd_pr/nfet_01v8.sym} 580 240 0 0 {name=nc
 L=2
-W=32
+W=96
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -138,7 +183,8 @@ N 600 240 650 240 {lab=VSS}
 C {devices/lab_pin.sym} 650 240 0 1 {name=l15 sig_type=std_logic lab=VSS}
 N 560 240 540 240 {lab=VBN}
 C {devices/lab_pin.sym} 540 240 0 0 {name=l16 sig_type=std_logic lab=VBN}
-T {0.55 uA, half of nd, into the replica} 540 310 0 0 0.25 0.25 {layer=8}
+T {1.65 uA, 1.5 times nd, into the replica,
+so that VBPC is up 2 us after the wake latch} 540 310 0 0 0.25 0.25 {layer=8}
 T {filters} 880 -120 0 0 0.4 0.4 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 0 0 0 {name=cbp model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
 N 1000 -30 1000 -50 {lab=VBPC}
