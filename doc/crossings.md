@@ -48,3 +48,16 @@ A first pass of the same benches, on the schematic netlists of commit 9cff248 (b
 core was drawn, the start-up rework and the change of the CTAT output copy), also met
 every row. Its slowest case was the wake-up after
 the ramp at sf_cold, 17.0 us at -20 C.
+
+## Headroom at ff, 1.62 V and 85 C
+
+The headroom bench runs at the crossing ff_low_supply alone, where the fast devices'
+larger VDSAT and the lowest supply meet (row headroom_fast_low_supply of
+records/crossings.toml, at least 150 mV). After the re-bias of the stacks
+(doc/notes/stack-headroom.md) it gives 160.9 mV, least in the bit-5 trim cascode xuc5,
+on commit 491c0c1 (`signoff sim records/crossings.toml headroom --corner ff_low_supply
+-j 1 --samples 0`, the command of `make crossings` with JOBS=1). The first cut gave
+-61.6 mV there, in the VBPC sink.
+
+The table above comes from the netlists before that re-bias. Its benches were not run
+again at the crossings on commit 491c0c1.
