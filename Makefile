@@ -46,7 +46,7 @@ signoff: netlists layout
 
 # crossings of the specification's ranges, recorded in doc/crossings.md
 CROSSINGS := ss_low_rc ff_high_rc ff_low_supply sf_cold fs_cold
-CROSSING_BENCHES := powerup startup loop_ptat loop_ctat trim
+CROSSING_BENCHES := powerup wake_pd startup loop_ptat loop_ctat trim
 JOBS ?= 4
 
 crossings: netlists layout

@@ -381,6 +381,55 @@ C {devices/lab_pin.sym} 3300 550 0 1 {name=l_set2_S sig_type=std_logic lab=VSS}
 T {sets it while no PTAT current is sensed,
 so that a supply ramp with PD low wakes
 the bias too} 3260 565 0 0 0.25 0.25 {layer=8}
+T {kick hold} 4480 -120 0 0 0.4 0.4 {}
+C {sky130_fd_pr/nfet_01v8.sym} 4560 0 0 0 {name=hw
+L=1
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 4540 0 0 0 {name=l_hw_G sig_type=std_logic lab=WAKEB}
+C {devices/lab_pin.sym} 4580 0 0 1 {name=l_hw_B sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 4580 -30 0 1 {name=l_hw_D sig_type=std_logic lab=KICK}
+C {devices/lab_pin.sym} 4580 30 0 1 {name=l_hw_S sig_type=std_logic lab=HK}
+T {closes once the latch has cleared, which set2
+allows only after the kick has ended on sensed current} 4540 45 0 0 0.25 0.25 {layer=8}
+C {sky130_fd_pr/nfet_01v8.sym} 4560 240 0 0 {name=hv
+L=4
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 4540 240 0 0 {name=l_hv_G sig_type=std_logic lab=VBN}
+C {devices/lab_pin.sym} 4580 240 0 1 {name=l_hv_B sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 4580 210 0 1 {name=l_hv_D sig_type=std_logic lab=HK}
+C {devices/lab_pin.sym} 4580 270 0 1 {name=l_hv_S sig_type=std_logic lab=VSS}
+T {half the density of nd, so that the hold
+sinks the pull-up of K at the running VBN
+and not at the VBN that the floor alone sets} 4540 285 0 0 0.25 0.25 {layer=8}
+C {devices/capa.sym} 1840 880 0 0 {name=cwh
+m=1
+value=2f
+footprint=1206
+device="ceramic capacitor"}
+C {devices/lab_pin.sym} 1840 850 0 1 {name=l_cwh_P sig_type=std_logic lab=HK}
+C {devices/lab_pin.sym} 1840 910 0 1 {name=l_cwh_M sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 2980 780 0 0 {name=rst
 L=1
 W=4

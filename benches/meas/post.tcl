@@ -1,6 +1,6 @@
 set here [file dirname [file normalize [info script]]]
 source [file join $here .. lib spice.tcl]
-foreach family {trace started settle peak average worse box rejection shift margins balance} {
+foreach family {trace started settle peak average worse kicks box rejection shift margins balance} {
     source [file join $here $family.tcl]
 }
 
@@ -84,39 +84,50 @@ proc bench::wake_pd {} {
     set data [traces wake_pd.txt]
     set times [spice::vector $data time]
     set vref [spice::vector $data v(vref)]
+    set kick [spice::vector $data v(xdut.kick)]
     write_vref_trace $data
 
-    set check [start $data 139.9e-6]
+    set check [start $data 159.9e-6]
     if {![dict get $check started]} {
         return
     }
-    set held [meas::value_at $times $vref 79.9e-6 VREF]
 
-    # the first wake-up has its final value only if both end at the same VREF
-    set shift_mv [expr {abs([dict get $check vref_v] - $held) * 1e3}]
+    # each case runs from its PD fall until PD rises again, and its last value there is
+    # its final value only if every case ends at the same VREF
+    set cases {
+        fall        40e-6  80e-6  wake_fall_us        vref_peak_fall_v
+        pulse_1us   81e-6  120e-6 wake_pulse_us       vref_peak_pulse_v
+        pulse_100ns 120.1e-6 160e-6 wake_pulse_100ns_us vref_peak_pulse_100ns_v
+    }
+    set shift_mv 0
+    foreach {name fall end wake_name peak_name} $cases {
+        set held [meas::value_at $times $vref [expr {$end - 0.1e-6}] VREF]
+        set shift_mv [meas::worse $shift_mv [expr {abs([dict get $check vref_v] - $held) * 1e3}]]
+    }
     say pulse_shift_mv $shift_mv
     if {$shift_mv >= 0.16} {
         return
     }
 
-    # wake-up from the settled off state, VREF held from the pulse on
-    set before {}
-    foreach time $times value $vref {
-        lappend before [expr {$time < 80e-6 ? $value : $held}]
+    set wakes {}
+    set peaks {}
+    set kicks {}
+    foreach {name fall end wake_name peak_name} $cases {
+        lassign [meas::window $times $vref $fall [expr {$end - 0.1e-6}] VREF] case_times case_vref
+        set wake_us [expr {[meas::settle $case_times $case_vref $fall 1.6e-3 VREF] * 1e6}]
+        set peak [meas::peak $times $vref $fall $end VREF]
+        set count [meas::kicks $times $kick $fall $end KICK]
+        say $wake_name $wake_us
+        say $peak_name $peak
+        say kicks_$name $count %d
+        lappend wakes $wake_us
+        lappend peaks $peak
+        lappend kicks $count
     }
-    set fall_us [expr {[meas::settle $times $before 40e-6 1.6e-3 VREF] * 1e6}]
-    set fall_peak [meas::peak $times $before 40e-6 80e-6 VREF]
-
-    # wake-up after the short pulse
-    set pulse_us [expr {[meas::settle $times $vref 81e-6 1.6e-3 VREF] * 1e6}]
-    set pulse_peak [meas::peak $times $vref 81e-6 140e-6 VREF]
-
-    say wake_fall_us $fall_us
-    say wake_pulse_us $pulse_us
-    say vref_peak_fall_v $fall_peak
-    say vref_peak_pulse_v $pulse_peak
-    say wake_us [meas::worse $fall_us $pulse_us]
-    say vref_peak_v [meas::worse $fall_peak $pulse_peak]
+    say kicks_most [meas::largest $kicks "kick counts"] %d
+    say kicks_least [meas::smallest $kicks "kick counts"] %d
+    say wake_us [meas::largest $wakes "wake-up times"]
+    say vref_peak_v [meas::largest $peaks "VREF peaks"]
 }
 
 proc bench::current {} {

@@ -6,3 +6,14 @@ proc meas::worse {first second} {
     number $second "second figure"
     expr {max($first, $second)}
 }
+
+# the largest and the smallest of a list of figures
+proc meas::largest {values what} {
+    numbers $values $what
+    tcl::mathfunc::max {*}$values
+}
+
+proc meas::smallest {values what} {
+    numbers $values $what
+    tcl::mathfunc::min {*}$values
+}
