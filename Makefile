@@ -4,7 +4,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CONFIG := signoff/aroref.toml
 CORNER ?= tt
 
-.PHONY: all netlists layout layout-png powerup test meas-test signoff crossings wake-restored trimmed-mismatch model model-corners noise plots tables pending clean
+.PHONY: all netlists layout layout-png powerup test meas-test signoff crossings wake-restored wake-pulses trimmed-mismatch model model-corners noise plots tables pending clean
 
 all: powerup
 
@@ -68,6 +68,18 @@ wake-restored: netlists layout
 	    > build/wake_restored/$$bench.txt 2>&1 || status=1; \
 	done; \
 	grep -h '^row' build/wake_restored/*.txt; exit $$status
+
+# PD pulses of 100 ns to 3 us at the signoff corners and at ff with high resistance
+# every corner runs even if one misses, and then the target fails
+WAKE_PULSE_CORNERS := tt slow fast ff_high_rc
+
+wake-pulses: netlists layout
+	@mkdir -p build/wake_pulses
+	status=0; for corner in $(WAKE_PULSE_CORNERS); do \
+	  signoff sim records/wake_pulses.toml wake_pulses --corner $$corner -j 2 --samples 0 \
+	    > build/wake_pulses/$$corner.txt 2>&1 || status=1; \
+	done; \
+	grep -h '^row' build/wake_pulses/*.txt; exit $$status
 
 # outside CI: a failed sample is recorded in the results, so a failing signoff sim
 # does not stop the target

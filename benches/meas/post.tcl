@@ -80,27 +80,24 @@ proc bench::powerup {} {
     say vref_peak_v [meas::peak $times $vref [lindex $times 0] 80e-6 VREF]
 }
 
-proc bench::wake_pd {} {
-    set data [traces wake_pd.txt]
+# Wake-ups after PD falls, each case {name fall end wake_figure peak_figure} running from
+# its PD fall until PD rises again. The last value of a case is its final value only if
+# every case ends at the same VREF as the run.
+proc post::wakes {file tcheck cases} {
+    set data [traces $file]
     set times [spice::vector $data time]
     set vref [spice::vector $data v(vref)]
     set kick [spice::vector $data v(xdut.kick)]
     write_vref_trace $data
 
-    set check [start $data 159.9e-6]
+    set check [start $data $tcheck]
     if {![dict get $check started]} {
         return
     }
 
-    # each case runs from its PD fall until PD rises again, and its last value there is
-    # its final value only if every case ends at the same VREF
-    set cases {
-        fall        40e-6  80e-6  wake_fall_us        vref_peak_fall_v
-        pulse_1us   81e-6  120e-6 wake_pulse_us       vref_peak_pulse_v
-        pulse_100ns 120.1e-6 160e-6 wake_pulse_100ns_us vref_peak_pulse_100ns_v
-    }
     set shift_mv 0
-    foreach {name fall end wake_name peak_name} $cases {
+    foreach case $cases {
+        lassign $case name fall end
         set held [meas::value_at $times $vref [expr {$end - 0.1e-6}] VREF]
         set shift_mv [meas::worse $shift_mv [expr {abs([dict get $check vref_v] - $held) * 1e3}]]
     }
@@ -112,7 +109,8 @@ proc bench::wake_pd {} {
     set wakes {}
     set peaks {}
     set kicks {}
-    foreach {name fall end wake_name peak_name} $cases {
+    foreach case $cases {
+        lassign $case name fall end wake_name peak_name
         lassign [meas::window $times $vref $fall [expr {$end - 0.1e-6}] VREF] case_times case_vref
         set wake_us [expr {[meas::settle $case_times $case_vref $fall 1.6e-3 VREF] * 1e6}]
         set peak [meas::peak $times $vref $fall $end VREF]
@@ -128,6 +126,25 @@ proc bench::wake_pd {} {
     say kicks_least [meas::smallest $kicks "kick counts"] %d
     say wake_us [meas::largest $wakes "wake-up times"]
     say vref_peak_v [meas::largest $peaks "VREF peaks"]
+}
+
+proc bench::wake_pd {} {
+    wakes wake_pd.txt 159.9e-6 {
+        {fall        40e-6    80e-6  wake_fall_us        vref_peak_fall_v}
+        {pulse_1us   81e-6    120e-6 wake_pulse_us       vref_peak_pulse_v}
+        {pulse_100ns 120.1e-6 160e-6 wake_pulse_100ns_us vref_peak_pulse_100ns_v}
+    }
+}
+
+proc bench::wake_pulses {} {
+    wakes wake_pulses.txt 234.9e-6 {
+        {fall        40e-6    80e-6  wake_fall_us        vref_peak_fall_v}
+        {pulse_100ns 80.1e-6  110e-6 wake_pulse_100ns_us vref_peak_pulse_100ns_v}
+        {pulse_300ns 110.3e-6 140e-6 wake_pulse_300ns_us vref_peak_pulse_300ns_v}
+        {pulse_500ns 140.5e-6 170e-6 wake_pulse_500ns_us vref_peak_pulse_500ns_v}
+        {pulse_1us   171e-6   200e-6 wake_pulse_1us_us   vref_peak_pulse_1us_v}
+        {pulse_3us   203e-6   235e-6 wake_pulse_3us_us   vref_peak_pulse_3us_v}
+    }
 }
 
 proc bench::current {} {

@@ -115,18 +115,13 @@ test smallest-garbled {a garbled figure fails} -body {
     meas::smallest {1 x 2} "kick counts"
 } -returnCodes error -match glob -result {*kick counts*not a number*}
 
-# a wake_pd run: PD falls at 40 us, then pulses of 1 us at 80 us and of 100 ns at 120 us.
-# VREF settles on exp(-t/tau) from each fall: from 0 with 2 us (12.429 us to 1.6 mV),
-# from 50 mV low with 1.5 us (5.163 us) and from 40 mV high with 1 us (3.219 us).
-proc wake_pd_run {kicks {columns_left {}}} {
+# A run that writes file: VREF settles on exp(-t/tau) from each case's fall {fall step tau},
+# stepping from final + step, and the kick node is high during each pulse {start end} in us.
+proc wake_run {file stop cases kicks {columns_left {}}} {
     set final 0.8
-    set cases {
-        {40e-6 -0.8 2e-6}
-        {81e-6 -0.05 1.5e-6}
-        {120.1e-6 0.04 1e-6}
-    }
+    set count [expr {round($stop / 20e-9)}]
     set columns [dict create time {} v(vref) {} v(xdut.B) {} v(xdut.xcore.E2) {} v(xdut.kick) {}]
-    for {set index 0} {$index <= 8000} {incr index} {
+    for {set index 0} {$index <= $count} {incr index} {
         set t [expr {$index * 20e-9}]
         set vref 0
         foreach case $cases {
@@ -157,14 +152,22 @@ proc wake_pd_run {kicks {columns_left {}}} {
     set ::env(SIGNOFF_DIR) $path
     set names [dict keys $columns]
     set lines [list " [join $names {  }]"]
-    for {set index 0} {$index <= 8000} {incr index} {
+    for {set index 0} {$index <= $count} {incr index} {
         set row {}
         foreach column [dict values $columns] {
             lappend row [format %.10e [lindex $column $index]]
         }
         lappend lines " [join $row {  }] "
     }
-    spice::write_file [file join $path wake_pd.txt] [join $lines \n]\n
+    spice::write_file [file join $path $file] [join $lines \n]\n
+}
+
+# a wake_pd run: PD falls at 40 us, then pulses of 1 us at 80 us and of 100 ns at 120 us.
+# VREF settles from 0 with 2 us (12.429 us to 1.6 mV), from 50 mV low with 1.5 us
+# (5.163 us) and from 40 mV high with 1 us (3.219 us).
+proc wake_pd_run {kicks {columns_left {}}} {
+    wake_run wake_pd.txt 160e-6 {{40e-6 -0.8 2e-6} {81e-6 -0.05 1.5e-6} {120.1e-6 0.04 1e-6}} \
+        $kicks $columns_left
 }
 
 proc figures {lines} {
@@ -230,6 +233,18 @@ test wake-pd-missing {a run folder without the traces fails} -body {
     file mkdir $::env(SIGNOFF_DIR)
     post::run wake_pd
 } -returnCodes error -match glob -result {*no trace file*}
+
+test wake-pulses-figures {a pulse run: wake-up and kicks of each of the six cases, and the worst} -body {
+    wake_run wake_pulses.txt 235e-6 {
+        {40e-6 -0.8 2e-6} {80.1e-6 0.04 1e-6} {110.3e-6 -0.05 1.5e-6}
+        {140.5e-6 -0.05 1e-6} {171e-6 -0.05 1e-6} {203e-6 -0.8 1e-6}
+    } {{40.2 40.6} {80.2 80.4} {110.4 110.6} {111 111.2} {140.6 140.8} {171.2 171.4} {203.2 203.4}}
+    set found [figures [post::run wake_pulses]]
+    list {*}[lmap name {wake_fall_us wake_pulse_100ns_us wake_pulse_300ns_us wake_pulse_3us_us wake_us} {
+        format %.2f [dict get $found $name]
+    }] {*}[lmap name {kicks_pulse_300ns kicks_pulse_3us kicks_most kicks_least} {dict get $found $name}] \
+        [format %.4f [dict get $found vref_peak_pulse_100ns_v]]
+} -result {12.43 3.22 5.16 6.21 12.43 2 1 2 1 0.8400}
 
 file delete -force $scratch
 cleanupTests
