@@ -128,11 +128,13 @@ Recorded runs outside CI:
 In the CI run VREF does not rise above its final value after PD falls, after the 1 us PD
 pulse or after the supply ramp (wake_pd and powerup print vref_peak_v), and in the crossing
 and restored-model runs above it peaks at most 1.6 % above it (fs, 1.62 V, -20 C, after
-the ramp). One case that no row covers: after PD pulses of 200 ns and 50 ns at ff with
-high resistance and capacitance, 1.98 V and -20 C, the start-up kick fires twice and
-VREF peaks 5.4 % (200 ns) and 1.1 % (50 ns) above its final value before it settles,
-within the same 10 % (doc/notes/wake-up-rework.md, Build attempts, the decks of the
-built design).
+the ramp). After short PD pulses at ff with high resistance and capacitance, 1.98 V and
+-20 C, the start-up kick fired twice and VREF peaked up to 5.3 % above its final value.
+The kick is now held released by a settled VBN once the wake latch has cleared, wake_pd
+adds a 100 ns pulse and counts the kicks after each PD fall, and rows kick_once and
+kick_fires hold the count to one. `make wake-pulses` records pulses of 100 ns to 3 us,
+and on the 10 us ramp at fs, 1.62 V and -20 C the kick still fires twice, which no row
+covers, and VREF now peaks 2.9 % above its final value there (doc/notes/kick-once.md).
 
 ## Use
 
@@ -147,6 +149,7 @@ built design).
     make crossings          # shortest bench of each block at the crossings (doc/crossings.md)
     make trimmed-mismatch   # 20 trimmed mismatch samples over temperature (doc/trimmed_mismatch.md)
     make wake-restored      # wake-up at the slow corner on the restored resistor models
+    make wake-pulses        # PD pulses of 100 ns to 3 us at tt, slow, fast and ff with high R and C
 
 The project needs `signoff`, the sign-off command installed on the design machines, as
 well as xschem, ngspice, OpenVAF, Magic, netgen, KLayout and the sky130A PDK under
@@ -177,7 +180,7 @@ by its finger width and otherwise by its total width (doc/notes/ngspice-compatib
 | model/ | the Verilog-A model of the macro |
 | signoff/ | the sign-off configuration, the locked limits and the open items |
 | layout/ | the Magic script that draws the core, and the script that renders doc/aroref_core.png |
-| records/ | configurations of the recorded runs outside CI (crossings, wake-up on the restored models, output noise) |
+| records/ | configurations of the recorded runs outside CI (crossings, wake-up on the restored models, PD pulses of 100 ns to 3 us, output noise) |
 | tests/ | tcltest tests of the measurement procedures, the model bench's fits, the run scripts and the datasheet generators, their inputs in tests/cases/, and the planted faults in tests/faults/ |
 | doc/ | the datasheet with its curves and generated tables (doc/tables.tcl, doc/plots.tcl), the design review table, the recorded results and notes on design failures |
 

@@ -48,3 +48,23 @@ A first pass of the same benches, on the schematic netlists of commit 9cff248 (b
 core was drawn, the start-up rework and the change of the CTAT output copy), also met
 every row. Its slowest case was the wake-up after
 the ramp at sf_cold, 17.0 us at -20 C.
+
+## Wake-up after PD with the kick hold
+
+`make crossings` runs wake_pd as well since the kick was given its hold
+(doc/notes/kick-once.md). Its wake_pd, powerup and startup benches ran on commit
+e764f0f with the commands of the target at `-j 2`, the other benches did not run again.
+The figures are the worst over -20 and 85 C.
+
+| Row | Limit | ss_low_rc | ff_high_rc | ff_low_supply | sf_cold | fs_cold |
+|---|---|---|---|---|---|---|
+| wake-up after PD falls and after PD pulses of 1 us and 100 ns (us) | at most 20 | 8.82 | 13.45 | 9.08 | 11.01 | 10.05 |
+| VREF peak after PD (V) | | 0.7989 | 0.8150 | 0.8027 | 0.7977 | 0.8063 |
+| kicks after each PD fall, most and fewest | exactly 1 | 1, 1 | 1, 1 | 1, 1 | 1, 1 | 1, 1 |
+| wake-up after the supply ramp (us) | at most 20 | 7.65 | 11.27 | 7.60 | 10.11 | 11.89 |
+| VREF peak after the ramp (V) | | 0.7989 | 0.8045 | 0.8027 | 0.7977 | 0.8274 |
+| start-up on a 1 ms ramp | starts | starts | starts | starts | starts | starts |
+
+Every row is met. The ramp at fs_cold and -20 C is slower than before (11.89 against
+9.28 us) and peaks higher (0.8274 against 0.8166 V), because the kick fires twice there
+and the hold delays the second kick.
