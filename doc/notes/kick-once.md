@@ -114,9 +114,17 @@ hold devices are standard-Vt with L of at least 1 um.
 
 The untrimmed mismatch rows at the slow corner and 27 C (`signoff sim
 signoff/aroref.toml powerup --corner slow -j 2`, 40 samples) give a mean less and plus 3
-sigma of 0.77591 and 0.82382 V, and every sample starts. The two new devices take their
-own mismatch draws, so the samples are not the same draws as those of the wake-up rework
-(0.77904 and 0.82295 V).
+sigma of 0.77591 and 0.82382 V, and every sample starts. The netlists before the change
+give 0.77904 and 0.82295 V in the same run, and the netlists of commit e764f0f with the
+gate of Xhw tied to VSS, so that the hold never acts, give 0.77591 and 0.82382 V again.
+The two new devices take mismatch draws of their own and move the draws of every device
+after them, so the samples differ, while the hold itself moves none of them.
+
+On the restored resistor models (`make wake-restored`, with wake_pulse_100ns_us and
+kicks_most added to the figures of records/restored.toml) the slow corner wakes in 13.34
+us after PD falls at -20 C, 11.13 us after the 100 ns pulse, and 11.19 us after the ramp,
+against 13.32 and 10.84 us before and the 17 us of that record. The kick fires once in
+every case there.
 
 `make wake-pulses` (records/wake_pulses.toml) runs the pulse deck at tt, slow, fast and
 ff_high_rc, each at -20 and 85 C, and holds it to one kick after every fall and to the
