@@ -401,7 +401,7 @@ C {devices/lab_pin.sym} 4580 0 0 1 {name=l_hw_B sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 4580 -30 0 1 {name=l_hw_D sig_type=std_logic lab=KICK}
 C {devices/lab_pin.sym} 4580 30 0 1 {name=l_hw_S sig_type=std_logic lab=HK}
 T {closes once the latch has cleared, which set2
-allows only after the kick has ended on sensed current} 4540 45 0 0 0.25 0.25 {layer=8}
+allows only as the kick ends on sensed current} 4540 45 0 0 0.25 0.25 {layer=8}
 C {sky130_fd_pr/nfet_01v8.sym} 4560 240 0 0 {name=hv
 L=4
 W=1

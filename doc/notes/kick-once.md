@@ -8,9 +8,9 @@ pull-up of three L = 20 devices and two pull-downs in parallel:
 | release | Xma (gate A) and Xms (gate SN, four times the sense diode) in aroref_startup | while the sensed copy of the PTAT legs, taken below its cascode, passes its floor and A is above about 0.5 V |
 | hold | Xhw (gate WAKEB) and Xhv (gate VBN, half the density of Xnd) in aroref_bias | once the wake latch has cleared and while VBN stays near its running value |
 
-The kick therefore ends on sensed leg current, as before. The wake latch cannot clear
-while K is high, because Xset2 sets it from K, and it clears only once TRIP has seen VBN
-above its final value. From then on the hold keeps K low through any dip of the leg
+The kick therefore ends on sensed leg current, as before. Xset2 holds the wake latch set
+while K is high, so the latch clears only as the kick ends, and only once TRIP has seen
+VBN above its final value. From then on the hold keeps K low through any dip of the leg
 current that follows the hand-over to the op-amp. If the legs stay without current, the
 seed copy stops, VBN falls to the level that the floor current alone sets, the hold lets
 go and the kick fires again, so the macro cannot be held in its zero-current state.
@@ -51,7 +51,7 @@ fall of one run, and the peak and wake-up are the worst over the six falls of th
 | 2 | as 1 with Xhw always on | 0 after 100 ns at slow, 85 C | 0.8149 | 15.57 (slow, -20 C, 100 ns) | no |
 | 3 | as 1 with Xhv 2/4 | 1 | 0.8322 (ff_high_rc, 85 C, 300 ns) | 13.60 | no |
 
-Attempt 0 and 1 ran at tt, slow, fast and ff_high_rc, each at -20 and 85 C, attempts 2
+Attempts 0 and 1 ran at tt, slow, fast and ff_high_rc, each at -20 and 85 C, attempts 2
 and 3 at ff_high_rc at both temperatures, slow at both, fast at 85 C and tt at -20 C.
 
 Without Xhw (attempt 2) the hold acts as soon as VBN is high, and a short pulse leaves
@@ -102,13 +102,13 @@ voltages in V.
 | fast | 85 C | 9.19 | 8.80 | 9.29 | 1 | 0.8235 | 6.73 | 0.8022 | 0.8022 |
 
 Every row of kick_fires is 1 as well. The worst wake-up is 12.28 us (slow, 85 C, after
-the 100 ns pulse), against 11.75 us before at the same corner (slow, -20 C, after PD
-falls), which is now 12.09 us. The startup deck starts at every corner and both
-temperatures, with K at 5 to 13 mV at the end of the ramp. The other figures are those of
-the design before this change to the digits of the wake-up rework: active current 22.16 uA
-at tt, power-down current 0.724 nA at fast, PTAT loop phase margin 55.70 deg (fast, 85 C)
-and gain margin 16.87 dB (slow, -20 C), CTAT loop phase margin 67.72 deg and gain margin
-13.36 dB (both fast, -20 C), each from its own bench on commit e764f0f. In power-down the
+the 100 ns pulse). The worst before was 11.75 us (slow, -20 C, after PD falls), which is
+now 12.09 us. The startup deck starts at every corner and both
+temperatures, with K at 5 to 13 mV at the end of the ramp. The other figures barely move:
+active current 22.16 uA at tt, power-down current 0.724 nA at fast, PTAT loop phase margin
+55.70 deg (fast, 85 C, against 55.67 before) and gain margin 16.87 dB (slow, -20 C), CTAT
+loop phase margin 67.72 deg and gain margin 13.36 dB (both fast, -20 C), each from its own
+bench on commit e764f0f. In power-down the
 hold is open twice, because WAKEB is low with the latch set and VBN is at VSS, and both
 hold devices are standard-Vt with L of at least 1 um.
 
