@@ -4,7 +4,7 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CONFIG := signoff/aroref.toml
 CORNER ?= tt
 
-.PHONY: all netlists layout layout-png powerup logic flow test meas-test signoff crossings wake-restored trimmed-mismatch model model-corners noise plots tables pending clean
+.PHONY: all netlists layout layout-png powerup logic flow test meas-test signoff crossings wake-restored wake-pulses trimmed-mismatch model model-corners noise plots tables pending clean
 
 all: powerup
 
@@ -60,7 +60,7 @@ signoff: netlists layout
 # crossings of the specification's ranges, recorded in doc/crossings.md
 # headroom runs at the fast case at 1.62 V alone, since the slow corner is its row
 CROSSINGS := ss_low_rc ff_high_rc ff_low_supply sf_cold fs_cold
-CROSSING_BENCHES := powerup startup loop_ptat loop_ctat trim
+CROSSING_BENCHES := powerup wake_pd startup loop_ptat loop_ctat trim
 JOBS ?= 4
 
 crossings: netlists layout
@@ -84,6 +84,18 @@ wake-restored: netlists layout
 	    > build/wake_restored/$$bench.txt 2>&1 || status=1; \
 	done; \
 	grep -h '^row' build/wake_restored/*.txt; exit $$status
+
+# PD pulses of 100 ns to 3 us at the signoff corners and at ff with high resistance
+# every corner runs even if one misses, and then the target fails
+WAKE_PULSE_CORNERS := tt slow fast ff_high_rc
+
+wake-pulses: netlists layout
+	@mkdir -p build/wake_pulses
+	status=0; for corner in $(WAKE_PULSE_CORNERS); do \
+	  signoff sim records/wake_pulses.toml wake_pulses --corner $$corner -j 2 --samples 0 \
+	    > build/wake_pulses/$$corner.txt 2>&1 || status=1; \
+	done; \
+	grep -h '^row' build/wake_pulses/*.txt; exit $$status
 
 # outside CI: a failed sample is recorded in the results, so a failing signoff sim
 # does not stop the target
