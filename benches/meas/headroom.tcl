@@ -5,7 +5,8 @@ namespace eval meas {
     # Gate lines of the stack devices in each cell, and the drains of devices that work
     # in triode by design (a logic level, the replica source of the cascode bias).
     # Internal nets named here must keep their names in a drawn cell, so they are
-    # labelled in its layout.
+    # labelled in its layout. In aroref_mirror node A gates only the cascode of the trim
+    # reference.
     variable stack_nets {
         aroref_core    {gates {} triode {}}
         aroref_amp     {gates {VBN VBNF D1} triode {}}

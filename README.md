@@ -173,7 +173,7 @@ by its finger width and otherwise by its total width (doc/notes/ngspice-compatib
 |---|---|
 | xschem/ | the six leaf cells with their symbols |
 | cells/aroref.spice | the top level, hand-written, with no devices of its own |
-| benches/ | ngspice testbenches, one for each group of rows, the Tcl command benches (trim, tempco, model, noise), and the measurement procedures in benches/meas/ |
+| benches/ | ngspice testbenches, one for each group of rows, the Tcl command benches (trim, tempco, headroom, model, noise), and the measurement procedures in benches/meas/ |
 | model/ | the Verilog-A model of the macro |
 | signoff/ | the sign-off configuration, the locked limits and the open items |
 | layout/ | the Magic script that draws the core, and the script that renders doc/aroref_core.png |

@@ -109,7 +109,7 @@ and -20 C landed on the false state with E2 near -1e9 V
 
 Every bench below ran once at each corner on commit 491c0c1 with
 `signoff sim signoff/aroref.toml BENCH --corner CORNER -j 2` (interference_10m at the
-slow corner only, tempco at tt only), with the core extracted and the other cells as
+slow corner only, tempco at tt only, tempco_rtc with -j 3), with the core extracted and the other cells as
 schematics. The worst value of each row at that corner is given, with the first cut's
 worst over the corners from the CI run of commit 19f31a6 for comparison.
 
@@ -133,8 +133,16 @@ worst over the corners from the CI run of commit 19f31a6 for comparison.
 | tempco (ppm/C) | at most 50 | 27.2 | | | 26.0 |
 | tempco_typical, stretch (ppm/C) | at most 25 | 26.5 | | | 26.0 |
 | interference_10m (mV) | at most 5 | | 0.23 | | 0.19 |
+| tempco_resistor_tc (ppm/C) | at most 50 | 25.8 | 29.8 | 22.9 | 30.1 |
+| tempco_resistor_tc_typical, stretch (ppm/C) | at most 25 | 24.2 | | | 20.7 |
 
 The power-down current rises eight times, to 5.66 nA, because the legs are now held off
 by lvt devices alone. The sigma of the untrimmed spread rises from 7.32 mV (powerup at
-the slow corner on commit 2b97d58) to 8.37 mV, and the supply rejection falls by 5 to 7 dB. Both rows are still met.
-The stretch row tempco_typical stays missed and listed in signoff/pending.
+the slow corner on commit 2b97d58) to 8.37 mV, and the supply rejection falls by 5 to 7 dB. Both rows are still
+met.
+The stretch row tempco_typical stays missed and listed in signoff/pending. The
+restored stretch row keeps 0.8 ppm/C to spare, against 4.3 ppm/C before. At tt VREF(85 C)
+less VREF(-20 C) is -1.81 mV as simulated (1.8 V) and +2.03 mV on the restored models,
+and the CTAT gain was not centred again (doc/notes/ctat-gain-centring.md). The model
+bench, the noise run, the restored wake-up and the trimmed-mismatch run were not run
+again.
