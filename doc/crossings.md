@@ -5,12 +5,13 @@ ranges, outside CI, by `make crossings` (records/crossings.toml, which includes
 the locked limits and adds the five corners below). Every row that these benches print
 is held to its limit at each crossing, and every figure below is the worst over the
 temperatures that the row names. The core is the extracted layout and the other five
-cells are the schematic netlists, with the start-up rework and the CTAT output copy of
-W = 20.22 um in place. The figures below are those of `make crossings JOBS=4` on commit
-77dcb30, where the benches reduce their traces in Tcl (about 11 min on eight cores shared
-with the trimmed-mismatch run). They are the same to the digits shown as those of
-commit 58177c3 and of the first recording of this table in commit 66355b1, whose
-benches reduced them in ngspice control scripts.
+cells are the schematic netlists. The figures below are those of the design of commit
+491c0c1, after the re-bias of the stacks (doc/notes/stack-headroom.md), run on eight
+cores shared with other work: powerup, startup and trim by `make crossings JOBS=3` and
+`signoff sim records/crossings.toml BENCH --corner CORNER -j 3 --samples 0`, the loop
+benches with the operating-point settings of commit 0bb293d (the netlists are the same),
+and headroom as below. They replace the recording of commit 77dcb30, whose benches ran
+on the first cut's bias.
 
 | Corner | Process | Resistors and capacitors | Supply (V) | Temperature (C) |
 |---|---|---|---|---|
@@ -26,22 +27,30 @@ resistors and capacitors.
 
 | Row | Limit | ss_low_rc | ff_high_rc | ff_low_supply | sf_cold | fs_cold |
 |---|---|---|---|---|---|---|
-| VREF at code 32 (V) | 0.752 to 0.848 | 0.7989 | 0.8034 | 0.8019 | 0.7977 | 0.8040 |
-| wake-up after the supply ramp (us) | at most 20 | 7.56 | 11.11 | 7.50 | 10.05 | 9.28 |
-| VREF peak after the ramp (V) | | 0.7989 | 0.8045 | 0.8027 | 0.7977 | 0.8166 |
+| VREF at code 32 (V) | 0.752 to 0.848 | 0.7979 | 0.8035 | 0.8014 | 0.7970 | 0.8033 |
+| wake-up after the supply ramp (us) | at most 20 | 8.02 | 12.11 | 7.10 | 10.26 | 12.36 |
+| VREF peak after the ramp (V) | | 0.7979 | 0.8045 | 0.8022 | 0.7970 | 0.8141 |
 | start-up on a 1 ms ramp | starts | starts | starts | starts | starts | starts |
-| PTAT loop phase margin (deg) | at least 45 | 56.5 | 67.5 | 53.8 | 63.2 | 58.8 |
-| PTAT loop gain margin (dB) | at least 10 | 18.9 | 15.8 | 20.2 | 17.7 | 19.4 |
-| CTAT loop phase margin (deg) | at least 45 | 70.0 | 67.6 | 71.3 | 70.1 | 72.2 |
-| CTAT loop gain margin (dB) | at least 10 | 14.4 | 13.8 | 14.5 | 14.7 | 14.9 |
-| trim error (mV) | at most 1.6 | 0.61 | 0.29 | 0.52 | 0.0077 | 0.0058 |
+| PTAT loop phase margin (deg) | at least 45 | 60.7 | 73.1 | 58.4 | 68.3 | 63.4 |
+| PTAT loop gain margin (dB) | at least 10 | 17.0 | 13.9 | 17.8 | 15.5 | 17.7 |
+| CTAT loop phase margin (deg) | at least 45 | 71.8 | 69.0 | 71.8 | 72.1 | 72.8 |
+| CTAT loop gain margin (dB) | at least 10 | 15.7 | 14.9 | 15.8 | 16.0 | 16.2 |
+| trim error (mV) | at most 1.6 | 0.024 | 0.17 | 0.27 | 0.39 | 0.53 |
+| stack headroom (mV) | at least 150 | | | 160.9 | | |
 
 Every block works and every row is met at every crossing, so no crossing is added as a
 locked corner. The tightest margins are the PTAT loop phase at ff with 1.62 V and 85 C
-(53.8 deg) and the wake-up after the ramp at ff with high resistance (11.1 us at -20 C).
+(58.4 deg), the wake-up after the ramp at fs_cold and at ff with high resistance (12.4
+and 12.1 us at -20 C) and the headroom at ff with 1.62 V (160.9 mV).
 
-At sf_cold and fs_cold the code search landed within 8 uV of 0.8 V, which signoff
-first read as a figure lacking its unit prefix. Both values are true, so the trim bench
+With the operating-point settings of commit 491c0c1 the operating point of loop_ctat
+failed three times at the crossings: an ngspice range error at ff_high_rc and -20 C,
+VREF at 1.55 V at ss_low_rc and 85 C, and, once the source nodes were set, VGCF at
+-13 kV and VREF at 0.30 V at ss_low_rc and -20 C. The start check refused the false
+states, and the loop decks now set the source, filter and sense nodes as well.
+
+In the recording of commit 77dcb30 the code search at sf_cold and fs_cold landed within
+8 uV of 0.8 V, which signoff first read as a figure lacking its unit prefix. Both values are true, so the trim bench
 lists error_mv in as_printed in both configurations.
 
 A first pass of the same benches, on the schematic netlists of commit 9cff248 (before the
@@ -58,6 +67,3 @@ records/crossings.toml, at least 150 mV). After the re-bias of the stacks
 on commit 491c0c1 (`signoff sim records/crossings.toml headroom --corner ff_low_supply
 -j 1 --samples 0`, the command of `make crossings` with JOBS=1). The first cut gave
 -61.6 mV there, in the VBPC sink.
-
-The table above comes from the netlists before that re-bias. Its benches were not run
-again at the crossings on commit 491c0c1.
