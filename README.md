@@ -101,11 +101,12 @@ trim-yield estimate gives every part within 1.6 mV after trim and 78.3 % within
 
 Recorded runs outside CI:
 
-- Crossings (doc/crossings.md, `make crossings JOBS=4` on commit 77dcb30): the shortest
-  bench of each block at five crossings of process, resistors and capacitors, supply and
-  temperature (ss with low RC at 1.62 V and -20 C, ff with high RC at 1.98 V and 85 C,
-  ff at 1.62 V and 85 C, sf and fs at 1.62 V and -20 C), extracted core. Every row is met
-  at every crossing, with the same figures as the earlier recordings.
+- Crossings (doc/crossings.md, the benches of `make crossings` on the design of commit
+  491c0c1, loop decks of commit 0bb293d): the shortest bench of each block at five
+  crossings of process, resistors and capacitors, supply and temperature (ss with low RC
+  at 1.62 V and -20 C, ff with high RC at 1.98 V and 85 C, ff at 1.62 V and 85 C, sf and
+  fs at 1.62 V and -20 C), extracted core, and the stack headroom at ff, 1.62 V and
+  85 C (160.9 mV against 150). Every row is met at every crossing.
 - Trimmed mismatch (doc/trimmed_mismatch.md, `make trimmed-mismatch` on commit b5019cd,
   extracted core): 20 fixed-seed samples at tt and 1.8 V, each trimmed at 27 C and swept
   from -20 to 85 C on the restored resistor models. All 20 trim within 1.6 mV (worst
