@@ -143,6 +143,9 @@ met.
 The stretch row tempco_typical stays missed and listed in signoff/pending. The
 restored stretch row keeps 0.8 ppm/C to spare, against 4.3 ppm/C before. At tt VREF(85 C)
 less VREF(-20 C) is -1.81 mV as simulated (1.8 V) and +2.03 mV on the restored models,
-and the CTAT gain was not centred again (doc/notes/ctat-gain-centring.md). The model
-bench, the noise run, the restored wake-up and the trimmed-mismatch run were not run
-again.
+and the CTAT gain was not centred again (doc/notes/ctat-gain-centring.md).
+
+`make wake-restored` on the same design gives 14.77 us after PD falls and 12.65 us after
+the supply ramp, both at -20 C, against the 17 us that the restored wake-up is held to
+(13.32 and 10.84 us on commit 77dcb30, doc/notes/wake-up-time.md). The model bench, the
+noise run and the trimmed-mismatch run were not run again.
