@@ -259,8 +259,9 @@ Review of the model landing
 ---------------------------
 
 The signed-off design was read as netlists, operating points and traces after the model
-and the datasheet landed. The finding below changed the bias of the stacks
-(doc/notes/stack-headroom.md).
+and the datasheet landed, and both commands of the README were run in a fresh clone.
+RV8 changed the bias of the stacks (doc/notes/stack-headroom.md) and RV9 the release of
+the kick (doc/notes/kick-once.md).
 
 .. list-table::
    :header-rows: 1
@@ -283,3 +284,33 @@ and the datasheet landed. The finding below changed the bias of the stacks
        the op-amp tail at a quarter of the bias diode.
      - row headroom at the slow corner, -20 and 85 C, and the crossing ff_low_supply
        (records/crossings.toml)
+   * - RV9
+     - At ff with high resistance and capacitance, 1.98 V and -20 C the PTAT kick fires
+       twice after PD pulses of 100 ns to 3 us, and VREF peaks at 0.847 V after 100 ns
+       and 0.839 V after 300 ns against 0.8045 V final. The release reads a copy of VGP,
+       which the op-amp swings to 1.71 V once it takes over from the kick.
+     - moderate
+     - A hold path in aroref_bias (hw on WAKEB, hv on VBN) keeps the kick released
+       while VBN stays near its running value once the wake latch has cleared. If the
+       legs stay without current, VBN falls to the level that the floor alone sets and
+       the kick fires again.
+     - wake_pd with a 100 ns pulse, rows kick_once and kick_fires at every corner at -20
+       and 85 C, and the recorded runs of make wake-pulses (records/wake_pulses.toml)
+   * - RV10
+     - The model drives 0.8 V into VREF with VDD at 0.5 V, settles before a 10 us ramp
+       ends while the transistors take 7 to 11 us after it, and draws only the output
+       current from VDD.
+     - moderate
+     - The output turns on as a smoothstep from vdd_off to vdd_on, fitted from a 100 us
+       supply ramp of the macro, and the supply pin draws the CTAT leg, supply_ptat PTAT
+       leg currents and the output current, or the power-down leakage pd_current taken
+       from an operating point with PD high.
+     - the model bench's figures macro_wake_ramp_us and model_wake_ramp_us, the supply
+       currents of both, and model_vref_low_supply_v, which fails the bench at or above
+       the 0.5 V supply; ``make model`` runs the same checks on the model alone
+   * - RV11
+     - ``make`` in a fresh clone stops at the powerup bench, which finds no
+       build/aroref_core.gds.
+     - minor
+     - The powerup target draws the core first.
+     - both README commands in a fresh clone with an empty HOME before each landing
