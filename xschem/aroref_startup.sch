@@ -435,8 +435,8 @@ C {devices/lab_pin.sym} 2520 240 0 0 {name=l72 sig_type=std_logic lab=K}
 T {follower sources current into A (DR3)} 2520 310 0 0 0.25 0.25 {layer=8}
 T {CTAT current sensed below a cascode} 2880 -120 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2920 0 0 0 {name=sc1
-L=16
-W=4
+L=4
+W=1
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -452,7 +452,9 @@ C {devices/lab_pin.sym} 2900 0 0 0 {name=l_sc1_G sig_type=std_logic lab=VGC}
 C {devices/lab_pin.sym} 2940 0 0 1 {name=l_sc1_B sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 2940 -30 0 1 {name=l_sc1_S sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 2940 30 0 1 {name=l_sc1_D sig_type=std_logic lab=SCC}
-T {0.28 uA copy of I_C, one tenth of P_Z} 2900 45 0 0 0.25 0.25 {layer=8}
+T {copy of I_C at a tenth of the W/L of P_Z, short so that
+its small gate charge lets it follow VGC while the
+CTAT kick pulls it fast} 2900 45 0 0 0.25 0.25 {layer=8}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2920 240 0 0 {name=sc2
 L=1
 W=4

@@ -108,6 +108,7 @@ proc post::wakes {file tcheck cases} {
 
     set wakes {}
     set peaks {}
+    set overshoots {}
     set kicks {}
     foreach case $cases {
         lassign $case name fall end wake_name peak_name
@@ -120,12 +121,14 @@ proc post::wakes {file tcheck cases} {
         say kicks_$name $count %d
         lappend wakes $wake_us
         lappend peaks $peak
+        lappend overshoots [meas::overshoot_pct $peak [dict get $check vref_v] VREF]
         lappend kicks $count
     }
     say kicks_most [meas::largest $kicks "kick counts"] %d
     say kicks_least [meas::smallest $kicks "kick counts"] %d
     say wake_us [meas::largest $wakes "wake-up times"]
     say vref_peak_v [meas::largest $peaks "VREF peaks"]
+    say vref_peak_pct [meas::largest $overshoots "VREF overshoots"]
 }
 
 proc bench::wake_pd {} {

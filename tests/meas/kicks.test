@@ -186,7 +186,7 @@ test wake-pd-figures {figures of a run with one kick after each fall} -body {
     wake_pd_run $one_each
     set found [figures [post::run wake_pd]]
     list [dict keys $found] {*}[lmap name {kicks_fall kicks_pulse_1us kicks_pulse_100ns kicks_most kicks_least} {dict get $found $name}]
-} -result {{started leg_drop_v pulse_shift_mv wake_fall_us vref_peak_fall_v kicks_fall wake_pulse_us vref_peak_pulse_v kicks_pulse_1us wake_pulse_100ns_us vref_peak_pulse_100ns_v kicks_pulse_100ns kicks_most kicks_least wake_us vref_peak_v} 1 1 1 1 1}
+} -result {{started leg_drop_v pulse_shift_mv wake_fall_us vref_peak_fall_v kicks_fall wake_pulse_us vref_peak_pulse_v kicks_pulse_1us wake_pulse_100ns_us vref_peak_pulse_100ns_v kicks_pulse_100ns kicks_most kicks_least wake_us vref_peak_v vref_peak_pct} 1 1 1 1 1}
 
 test wake-pd-times {wake-up of each case from its own PD fall, and the worst of them} -body {
     wake_pd_run $one_each
@@ -199,6 +199,21 @@ test wake-pd-peaks {peak of each case, and the worst, which is the overshoot of 
     set found [figures [post::run wake_pd]]
     lmap name {vref_peak_fall_v vref_peak_pulse_100ns_v vref_peak_v} {format %.4f [dict get $found $name]}
 } -result {0.8000 0.8400 0.8400}
+
+test wake-pd-overshoot-last {the worst overshoot in percent of the final 0.8 V, here after the last fall} -body {
+    wake_pd_run $one_each
+    format %.3f [dict get [figures [post::run wake_pd]] vref_peak_pct]
+} -result 5.000
+
+test wake-pd-overshoot-first {the worst overshoot after the first fall is found as well} -body {
+    wake_run wake_pd.txt 160e-6 {{40e-6 0.06 2e-6} {81e-6 -0.05 1.5e-6} {120.1e-6 0.02 1e-6}} $one_each
+    format %.3f [dict get [figures [post::run wake_pd]] vref_peak_pct]
+} -result 7.500
+
+test wake-pd-no-overshoot {a run that settles from below every time gives 0} -body {
+    wake_run wake_pd.txt 160e-6 {{40e-6 -0.8 2e-6} {81e-6 -0.05 1.5e-6} {120.1e-6 -0.02 1e-6}} $one_each
+    format %.3f [dict get [figures [post::run wake_pd]] vref_peak_pct]
+} -result 0.000
 
 test wake-pd-two-kicks-first {two kicks after the first fall give kicks_most 2} -body {
     wake_pd_run {{40.2 40.6} {41 41.2} {81.2 81.4} {120.2 120.4}}
@@ -245,6 +260,14 @@ test wake-pulses-figures {a pulse run: wake-up and kicks of each of the six case
     }] {*}[lmap name {kicks_pulse_300ns kicks_pulse_3us kicks_most kicks_least} {dict get $found $name}] \
         [format %.4f [dict get $found vref_peak_pulse_100ns_v]]
 } -result {12.43 3.22 5.16 6.21 12.43 2 1 2 1 0.8400}
+
+test wake-pulses-overshoot {a pulse run gives the worst overshoot of its six cases} -body {
+    wake_run wake_pulses.txt 235e-6 {
+        {40e-6 -0.8 2e-6} {80.1e-6 0.04 1e-6} {110.3e-6 0.072 1.5e-6}
+        {140.5e-6 -0.05 1e-6} {171e-6 0.01 1e-6} {203e-6 -0.8 1e-6}
+    } {{40.2 40.6} {80.2 80.4} {110.4 110.6} {140.6 140.8} {171.2 171.4} {203.2 203.4}}
+    format %.3f [dict get [figures [post::run wake_pulses]] vref_peak_pct]
+} -result 9.000
 
 file delete -force $scratch
 cleanupTests

@@ -59,6 +59,35 @@ test peak-falling-time {time that runs backwards fails} -body {
     meas::peak {0 2e-6 1e-6 3e-6} {0 1 2 3} 0 3e-6
 } -returnCodes error -match glob -result {*falls*}
 
+# overshoot
+test overshoot-known {0.88 V against 0.8 V final is 10 percent} -body {
+    meas::overshoot_pct 0.88 0.8
+} -match near -result {10.0 1e-9}
+
+test overshoot-small {0.8016 V against 0.8 V final is 0.2 percent} -body {
+    meas::overshoot_pct 0.8016 0.8
+} -match near -result {0.2 1e-9}
+
+test overshoot-below {a peak below its final value gives 0, not a negative figure} -body {
+    meas::overshoot_pct 0.79 0.8
+} -result 0.0
+
+test overshoot-swapped {peak and final swapped give 0, not 11 percent} -body {
+    meas::overshoot_pct 0.8 0.88
+} -result 0.0
+
+test overshoot-garbled-peak {a garbled peak fails} -body {
+    meas::overshoot_pct nan 0.8 VREF
+} -returnCodes error -match glob -result {*peak of VREF*}
+
+test overshoot-no-final {a missing final value fails} -body {
+    meas::overshoot_pct 0.85 {} VREF
+} -returnCodes error -match glob -result {*final value of VREF*}
+
+test overshoot-zero-final {a final value of 0 fails} -body {
+    meas::overshoot_pct 0.85 0 VREF
+} -returnCodes error -match glob -result {*not above 0*}
+
 # worse
 test worse-second {3 then 5 gives 5} -body {
     meas::worse 3 5
