@@ -14,7 +14,11 @@ xmir vdd 0 vgp vgc vbpc a b z vref t0 t1 t2 t3 t4 t5 pdi pdb kick aroref_mirror
 vbreak vgp vgp_amp dc 0 ac 1
 ibreak 0 vgp_amp dc 0 ac 0
 
+* The operating point comes from a transient of 100 us from the nodesets, without Newton
+* iteration or gmin and source stepping, because stepping at some crossings ran the
+* res_xhigh_po expression out of range or landed on a false point (VREF at 1.55 V).
 .control
+optran 0 0 0 100n 100u 0
 save v(vref) v(b) v(xcore.e2) v(kick) v(vgp) i(vbreak)
 op
 set wr_vecnames

@@ -16,9 +16,9 @@ vpdg pd_gate 0 pwl(0 1 40u 1 40.01u 0
 bpd pd_drv 0 v = v(pd_hi) * v(pd_gate)
 rpd pd_drv pd 1k
 
-* The step is held to 10 ns. At 20 ns one Newton step after a kick's release put 820 V
-* across a segment of the op-amp's nulling resistor, on the branch of the res_xhigh_po
-* model where its resistance turns negative, and the run stayed there.
+* The step is held to 10 ns. At 20 ns one Newton step after a kick's release put the
+* op-amp's nulling resistor at hundreds of volts, on the branch of the res_xhigh_po model
+* where its resistance turns negative, and the run stayed there.
 .control
 save v(vref) v(xdut.B) v(xdut.xcore.E2) v(xdut.kick)
 tran 20n 235u 0 10n uic

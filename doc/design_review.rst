@@ -283,3 +283,40 @@ and the datasheet landed. The finding below changed the bias of the stacks
        the op-amp tail at a quarter of the bias diode.
      - row headroom at the slow corner, -20 and 85 C, and the crossing ff_low_supply
        (records/crossings.toml)
+
+Review of the merged re-bias and kick hold
+------------------------------------------
+
+The design with the re-biased stacks and the kick hold was read as traces of the pulse
+deck and of the loop benches at the crossings. Two of its findings are covered here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 9 33 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - MR3
+     - At ff with high resistance and capacitance, 1.98 V and 85 C, VREF peaks 18.4 %
+       above its final value after a 300 ns PD pulse, and 14.1 % after the 100 ns pulse
+       of wake_pd at the fast corner. The CTAT kick pulls VGC 214 mV past its final
+       value because its long sense copy gives no current while VGC falls fast, and VGC
+       comes back only at the slew of the CTAT OTA.
+     - serious
+     - The sense copy xsc1 is W = 1 um, L = 4 um, so the kick ends as VGC nears its
+       final value, and the wake decks hold their step to 10 ns
+       (doc/notes/wake-overshoot.md). The worst overshoot is 3.84 %.
+     - rows wake_peak (wake_pd) and wake_peak_pulses (records/wake_pulses.toml, make
+       wake-pulses)
+   * - MR7
+     - loop_ctat found a false operating point at ss with low resistance and capacitance
+       and 85 C (VREF 1.546 V), and stopped in source stepping at ff with high
+       resistance and capacitance and -20 C.
+     - minor
+     - Both loop decks take their operating point from a transient of 100 us from the
+       nodesets (doc/notes/false-operating-point.md).
+     - rows ptat_loop_phase, ptat_loop_gain, ctat_loop_phase and ctat_loop_gain, and
+       both loop benches at the five crossings (records/crossings.toml)

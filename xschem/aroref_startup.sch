@@ -630,7 +630,7 @@ C {devices/lab_pin.sym} 4140 0 0 1 {name=l_m2s_B sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 4140 -30 0 1 {name=l_m2s_D sig_type=std_logic lab=K2}
 C {devices/lab_pin.sym} 4140 30 0 1 {name=l_m2s_S sig_type=std_logic lab=VSS}
 T {2x the sense diode, so the CTAT kick
-ends once I_C passes 5x the pull-up current} 4100 45 0 0 0.25 0.25 {layer=8}
+ends once the sensed copy passes half the pull-up current} 4100 45 0 0 0.25 0.25 {layer=8}
 C {sky130_fd_pr/nfet_01v8.sym} 4120 240 0 0 {name=k2pd
 L=1
 W=0.42

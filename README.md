@@ -136,6 +136,12 @@ adds a 100 ns pulse and counts the kicks after each PD fall, and rows kick_once 
 kick_fires hold the count to one. `make wake-pulses` records pulses of 100 ns to 3 us,
 and on the 10 us ramp at fs, 1.62 V and -20 C the kick still fires twice, which no row
 covers, and VREF now peaks 2.9 % above its final value there (doc/notes/kick-once.md).
+After the stack re-bias VREF peaked up to 18.4 % above its final value after short PD
+pulses, because the CTAT kick pulled VGC far past its final value before its long sense
+copy saw any current. The sense copy is now short, wake_pd and wake_pulses print the
+worst overshoot in percent (vref_peak_pct), and rows wake_peak and wake_peak_pulses
+hold it to 10 %. It is at most 3.84 % at tt, slow, fast and ff with high resistance and
+capacitance, at -20 and 85 C (commit dd1f41b, doc/notes/wake-overshoot.md).
 
 ## Use
 
