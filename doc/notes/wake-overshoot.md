@@ -89,3 +89,41 @@ the run. ff_high_rc is not a corner of wake_pd.
 Before the change the same runs gave 14.1 % (wake_pd, fast, 85 C, 100 ns) and 18.4 %
 (wake_pulses, ff_high_rc, 85 C, 300 ns). The kick fires exactly once after every fall
 in every run (kicks_most and kicks_least are 1).
+
+## Other rows after the change
+
+Each bench below ran with `signoff sim signoff/aroref.toml BENCH --corner CORNER -j 1
+--samples 0` on commit dd1f41b (the loop benches on commit 416a69e, whose decks take a
+transient operating point), at -20 and 85 C where the row names them. The worst value of
+each row at that corner is given.
+
+| Row | Limit | tt | slow | fast |
+|---|---|---|---|---|
+| function_corners (V) | 0.752 to 0.848 | 0.8017 | 0.7992 | 0.8019 |
+| wake_ramp (us) | at most 20 | 10.90 | 12.58 | 9.22 |
+| wake_pd (us) | at most 20 | 11.24 | 13.68 | 8.67 |
+| kick_once, kick_fires | exactly 1 | 1 | 1 | 1 |
+| startup | starts | starts | starts | starts |
+| active_current (uA) | at most 35 | 21.38 | | |
+| pd_current (nA) | at most 100 | | | 5.85 |
+| supply_rejection (dB) | at least 50 | 55.5 | 53.8 | 55.9 |
+| ptat_loop_phase (deg) | at least 45 | 67.4 | 73.0 | 60.7 |
+| ptat_loop_gain (dB) | at least 10 | 15.5 | 15.2 | 16.6 |
+| ctat_loop_phase (deg) | at least 45 | 70.7 | 72.8 | 68.5 |
+| ctat_loop_gain (dB) | at least 10 | 15.3 | 16.3 | 14.5 |
+
+The untrimmed rows at the slow corner and 27 C (`signoff sim signoff/aroref.toml powerup
+--corner slow --at temp=27 -j 1`, 40 samples) give a mean less and plus 3 sigma of
+0.76871 and 0.82440 V, and every sample starts. The cells of commit cfbd27c give the same
+two values in the same run, so the change moves no sample, and the lower end, 0.9 mV
+inside the limit of 0.768 V, is that of the merged design. wake_ramp at 27 C grows from
+11.77 to 12.37 us in the same pair of runs.
+
+Row headroom at the slow corner (`signoff sim signoff/aroref.toml headroom --corner slow
+-j 1 --samples 0`) gives -33.4 mV at -20 C and -49.1 mV at 85 C, both from xbias.xhv, the
+hold device of the kick on VBN, whose drain sits near the kick node at 3 mV while the
+macro runs. It is a switch, not a current source, but it is gated by VBN and so counted
+by the bench. Without it the least margins are 168.0 mV (xmir.xpc, -20 C) and 164.0 mV
+(xamp.xtail, 85 C), as before the kick hold, and the new sense copy xsc1 keeps 222.6 and
+398.5 mV. aroref_bias is unchanged here, so the row fails the same way on commit cfbd27c
+(not run), and it stays open.
