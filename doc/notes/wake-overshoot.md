@@ -115,7 +115,7 @@ each row at that corner is given.
 The untrimmed rows at the slow corner and 27 C (`signoff sim signoff/aroref.toml powerup
 --corner slow --at temp=27 -j 1`, 40 samples) give a mean less and plus 3 sigma of
 0.76871 and 0.82440 V, and every sample starts. The cells of commit cfbd27c give the same
-two values in the same run, so the change moves no sample, and the lower end, 0.9 mV
+two values in the same run, so the change moves no sample, and the lower end, 0.7 mV
 inside the limit of 0.768 V, is that of the merged design. wake_ramp at 27 C grows from
 11.77 to 12.37 us in the same pair of runs.
 
@@ -127,3 +127,11 @@ by the bench. Without it the least margins are 168.0 mV (xmir.xpc, -20 C) and 16
 (xamp.xtail, 85 C), as before the kick hold, and the new sense copy xsc1 keeps 222.6 and
 398.5 mV. aroref_bias is unchanged here, so the row fails the same way on commit cfbd27c
 (not run), and it stays open.
+
+On the restored resistor models (`make wake-restored`, records/restored.toml, slow
+corner, held to 17 us) commit 3e29db3 wakes in 15.15 us after PD falls and 14.18 us after
+the ramp at -20 C, and in 11.74 and 10.73 us at 85 C. The cells of commit cfbd27c, run
+with the same decks and configuration at -20 C only, give 14.81 and 13.76 us, so the
+short sense copy costs 0.34 and 0.42 us there, and the merge of the re-bias and the kick
+hold had already taken the record from the 13.34 us of doc/notes/kick-once.md to
+14.81 us.
