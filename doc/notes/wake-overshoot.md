@@ -47,17 +47,18 @@ Attempts 1 and 2 ran on the working tree before commit dd1f41b and were not comm
 | 3 | as 2, wake decks held to a 10 ns step | 3.84 % (wake_pulses, fast, 85 C) | 13.77 us (wake_pulses, slow, -20 C) | yes, commit dd1f41b |
 
 Attempt 1 slows the kick until the drains keep up. At ff with high resistance and
-capacitance VREF no longer rises above its final value, but at the slow corner VGC must
+capacitance VREF no longer rises above its final value (a copy of the pulse run's folder
+with Xk3 edited, up to the 300 ns pulse), but at the slow corner VGC must
 fall to 0.79 V, 0.83 V below VDD, and the kick then takes 3 us, so wake_pd grows by
 2.1 us against attempt 2, to 15.8 us.
 
 Attempt 2 releases the kick once VGC is near its final value, and VGC undershoots by
 87 mV after the 100 ns pulse at ff_high_rc and 85 C, which the OTA recovers in about
-0.4 us. The pulse run at ff_high_rc and
--20 C then ended with VGP at -0.41 V and VREF at 1.93 V. One Newton step of 20 ns, as
-the latch cleared after the 1 us pulse (171.30 us), put the inner nodes of the op-amp's
-nulling resistor at hundreds of volts (822 V at RZ7), on the branch of the
-res_xhigh_po model where its resistance turns negative, and the run stayed there. The same deck with a step of
+0.4 us. The pulse run at ff_high_rc and -20 C then ended with VGP at -0.41 V and VREF at
+1.93 V. One Newton step of 20 ns, as the latch cleared after the 1 us pulse (171.30 us),
+put the inner nodes of the op-amp's nulling resistor at hundreds of volts (822 V at
+RZ7), on the branch of the res_xhigh_po model where its resistance turns negative, and
+the run stayed there. The same deck with a step of
 10 ns or 5 ns runs through that case, so wake_pd and wake_pulses now hold their step to
 10 ns.
 
