@@ -1,9 +1,10 @@
-source [file join [file dirname [info script]] trace.tcl]
+source [file join [file dirname [info script]] search.tcl]
 source [file join [file dirname [info script]] .. lib spice.tcl]
 
 namespace eval meas {
     # Gate lines of the stack devices in each cell, and the drains of devices that work
-    # in triode by design (a logic level, the replica source of the cascode bias).
+    # in triode by design (a logic level, the replica source of the cascode bias, the
+    # hold device of the kick, whose drain HK sits near VSS while the hold is on).
     # Internal nets named here must keep their names in a drawn cell, so they are
     # labelled in its layout. In aroref_mirror node A gates only the cascode of the trim
     # reference.
@@ -11,7 +12,7 @@ namespace eval meas {
         aroref_core    {gates {} triode {}}
         aroref_amp     {gates {VBN VBNF D1} triode {}}
         aroref_ctat    {gates {VBN DA} triode {}}
-        aroref_bias    {gates {VGP VBN VBPC} triode {TRIP VBPR}}
+        aroref_bias    {gates {VGP VBN VBPC} triode {TRIP VBPR HK}}
         aroref_startup {gates {VGP VGC VBPC} triode {}}
         aroref_mirror  {gates {VGP VGC VGPF VGCF VGT VBPC DN A} triode {}}
     }
@@ -140,6 +141,27 @@ proc meas::least_headroom {margins} {
         }
     }
     return $least
+}
+
+# The worst of the least headroom at each trim code, from a dict from code to a list of
+# device and margin, as a list of code, device and margin
+proc meas::worst_code {leasts} {
+    if {[dict size $leasts] == 0} {
+        error "meas: no code to take the worst headroom of"
+    }
+    set worst {}
+    dict for {value least} $leasts {
+        code $value
+        if {[llength $least] != 2} {
+            error "meas: least headroom at code $value is \"$least\", not a device and a margin"
+        }
+        lassign $least device margin
+        number $margin "headroom at code $value"
+        if {$worst eq {} || $margin < [lindex $worst 2]} {
+            set worst [list $value $device $margin]
+        }
+    }
+    return $worst
 }
 
 # Headroom of each device at the last point of a trace dict from wrdata. devices holds

@@ -26,7 +26,7 @@ customMatch near near
 # netlist reading
 test instances-schematic {every kit MOS of a schematic cell, capacitors and continuations aside} -body {
     names [meas::mos_instances [case headroom_cells.spice] aroref_bias]
-} -result {xseed xnd xrs xrc xnc xsp xfl1 xtd xoff}
+} -result {xseed xnd xrs xrc xnc xsp xfl1 xtd xoff xhw xhv}
 
 test instances-terminals {drain, gate, source and body of a continued line} -body {
     set seed [lindex [meas::mos_instances [case headroom_cells.spice] aroref_bias] 0]
@@ -54,7 +54,7 @@ test instances-empty-file {an empty netlist fails} -body {
 } -returnCodes error -result {meas: no subcircuit aroref_amp in the netlist}
 
 # stack selection
-test stack-schematic {sources and sinks on bias lines, not diodes, replicas in triode, logic or off devices} -body {
+test stack-schematic {sources and sinks on bias lines, not diodes, replicas or the kick hold in triode, logic or off devices} -body {
     names [meas::stack_devices [meas::mos_instances [case headroom_cells.spice] aroref_bias] aroref_bias]
 } -result {xseed xnc}
 
@@ -122,6 +122,35 @@ test least-second {the least of two is found when it comes second} -body {
 test least-negative {a device in triode is the least} -body {
     meas::least_headroom {xpa 0.2 xtail -0.004 xnc 0.05}
 } -result {xtail -0.004}
+
+# worst over trim codes
+test worst-code-last {the worst code is found when it comes last} -body {
+    meas::worst_code {0 {xdut.xmir.xpc 0.1686} 32 {xdut.xmir.xpc 0.168} 63 {xdut.xmir.xuc2 0.0636}}
+} -result {63 xdut.xmir.xuc2 0.0636}
+
+test worst-code-first {the worst code is found when it comes first} -body {
+    meas::worst_code {63 {xdut.xmir.xuc2 0.0636} 32 {xdut.xmir.xpc 0.168} 0 {xdut.xmir.xpc 0.1686}}
+} -result {63 xdut.xmir.xuc2 0.0636}
+
+test worst-code-negative {a device in triode at one code is the worst} -body {
+    meas::worst_code {0 {xdut.xamp.xtail 0.164} 63 {xdut.xbias.xhv -0.049}}
+} -result {63 xdut.xbias.xhv -0.049}
+
+test worst-code-empty {no code fails} -body {
+    meas::worst_code {}
+} -returnCodes error -result {meas: no code to take the worst headroom of}
+
+test worst-code-bad-code {a code outside six bits fails} -body {
+    meas::worst_code {64 {xdut.xmir.xco 0.13}}
+} -returnCodes error -result {meas: code 64 is not a 6-bit code}
+
+test worst-code-garbled {a least headroom without its margin fails} -body {
+    meas::worst_code {0 {xdut.xmir.xco 0.13} 63 xdut.xmir.xco}
+} -returnCodes error -result {meas: least headroom at code 63 is "xdut.xmir.xco", not a device and a margin}
+
+test worst-code-not-number {a margin that is no number fails} -body {
+    meas::worst_code {32 {xdut.xmir.xco nan}}
+} -returnCodes error -result {meas: headroom at code 32 is "nan", not a number}
 
 test least-empty {no device fails} -body {
     meas::least_headroom {}

@@ -11,6 +11,8 @@ Xsp VBPC PDB VDD VDD sky130_fd_pr__pfet_01v8 L=1 W=0.42 nf=1
 Xfl1 FLA VSS VDD VDD sky130_fd_pr__pfet_01v8 L=20 W=0.5 nf=1
 Xtd TRIP VBN VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=12.8 nf=1
 Xoff VBPC VBN VBN VSS sky130_fd_pr__nfet_01v8 L=2 W=1 nf=1
+Xhw KICK WAKEB HK VSS sky130_fd_pr__nfet_01v8 L=1 W=0.42 nf=1
+Xhv HK VBN VSS VSS sky130_fd_pr__nfet_01v8 L=2 W=32 nf=1
 cwp VBPC VSS 30f m=1
 .ends
 
