@@ -283,3 +283,46 @@ and the datasheet landed. The finding below changed the bias of the stacks
        the op-amp tail at a quarter of the bias diode.
      - row headroom at the slow corner, -20 and 85 C, and the crossing ff_low_supply
        (records/crossings.toml)
+
+Review of the re-biased stacks
+------------------------------
+
+The design with the re-biased stacks and the kick hold was read as netlists and
+operating points after it was merged, with the headroom bench run at trimmed codes. The
+findings below changed the trim cascodes, the headroom bench and the note on the
+power-down paths (doc/notes/stack-headroom.md).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 26 9 33 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RS1
+     - At ff, 1.62 V, 85 C and code 63 VREF is 0.857 V, and the trim cascodes on VBPC
+       keep 64 to 108 mV. The headroom bench ran at code 32 alone, where five of the six
+       bits are dumped.
+     - serious
+     - The trim cascodes are gated by VGT, so each unit source keeps the step between
+       the regular and the lvt threshold, and are four times longer. The bench runs
+       codes 0, 32 and 63 and prints the worst. The output cascodes xco and xcc keep
+       134.6 and 131.4 mV at that case and stay open.
+     - row headroom at the slow corner, -20 and 85 C, and the crossing ff_low_supply,
+       listed as open
+   * - RS2
+     - The hold device of the kick (xhv, gate VBN, drain HK) is in triode by design and
+       failed the headroom row at -49.1 mV at slow and 85 C.
+     - moderate
+     - HK is in the triode list of aroref_bias in the headroom bench.
+     - the tcltest case of the stack selection
+   * - RS3
+     - Power-down paths whose off devices are all lvt, beyond the legs that the note
+       named: the start-up sense copies, the trim reference, both output copies and the
+       bias seed copy.
+     - minor
+     - No circuit change. The note lists every such path, and the power-down current
+       is 5.66 nA at fast.
+     - row pd_current

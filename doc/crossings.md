@@ -68,6 +68,12 @@ on commit 491c0c1 (`signoff sim records/crossings.toml headroom --corner ff_low_
 -j 1 --samples 0`, the command of `make crossings` with JOBS=1). The first cut gave
 -61.6 mV there, in the VBPC sink.
 
+That bench ran at code 32 alone. It now runs codes 0, 32 and 63 and prints the worst.
+On commit 39b5c13, with the trim cascodes gated by VGT, it gives 131.4 mV at code 63,
+least in the CTAT output cascode xcc (134.6 mV in xco), and 182.1 mV at codes 0 and 32.
+The row is missed and listed in signoff/pending (doc/notes/stack-headroom.md). The other
+crossings were not run again with the three codes.
+
 ## Wake-up after PD with the kick hold
 
 `make crossings` runs wake_pd as well since the kick was given its hold
