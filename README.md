@@ -106,7 +106,10 @@ Recorded runs outside CI:
   crossings of process, resistors and capacitors, supply and temperature (ss with low RC
   at 1.62 V and -20 C, ff with high RC at 1.98 V and 85 C, ff at 1.62 V and 85 C, sf and
   fs at 1.62 V and -20 C), extracted core, and the stack headroom at ff, 1.62 V and
-  85 C (160.9 mV against 150). Every row is met at every crossing.
+  85 C (160.9 mV against 150 at code 32). Every row is met at every crossing. The
+  headroom bench now takes the worst of codes 0, 32 and 63, and at that crossing gives
+  131.4 mV at code 63 in the output cascodes on commit 39b5c13, an open item
+  (doc/notes/stack-headroom.md).
 - Trimmed mismatch (doc/trimmed_mismatch.md, `make trimmed-mismatch` on commit b5019cd,
   extracted core): 20 fixed-seed samples at tt and 1.8 V, each trimmed at 27 C and swept
   from -20 to 85 C on the restored resistor models. All 20 trim within 1.6 mV (worst
