@@ -251,6 +251,8 @@ that corner is given.
 | ptat_loop_gain (dB) | at least 10 | 15.9 at 85 C, no value at -20 C | 15.0 | 16.1 |
 | supply_rejection (dB) | at least 50 | 56.1 | 54.4 | 56.5 |
 | trim (mV) | at most 1.6 | 0.13 (code 31) | 0.28 (code 32) | 0.18 (code 30) |
+| tempco (ppm/C) | at most 50 | 28.3 | | |
+| tempco_typical, stretch (ppm/C) | at most 25 | 27.7 | | |
 
 The headroom row at the slow corner is least in the op-amp tail at 85 C (164.0 mV) and
 in xpc at -20 C (167.5 mV), as before, and the trim units and their cascodes keep at
@@ -260,7 +262,15 @@ least 187.5 mV there. loop_ctat also ran at each corner and holds its rows (68.8
 The trim units run at a lower VDS, so their current falls slightly. At code 32 VREF
 moves by -0.08 to -0.26 mV (headroom bench, slow and ff_low_supply), and the mean trim
 step from code 0 to 63 falls by 0.2 to 0.5 % (1.177, 1.660 and 1.782 mV at slow -20 C,
-slow 85 C and ff_low_supply). The copy ratios of xpo and xpc are untouched.
+slow 85 C and ff_low_supply). The copy ratios of xpo and xpc are untouched. All 64 codes were run on transistors at
+tt, 27 C and 1.8 V, each a power-up by trial::run of benches/lib/trial.tcl on the header
+and netlist of a tt run of commit 39b5c13, from a script outside the project. VREF goes
+from 0.75498 to 0.84672 V and every step is positive, 1.439 to 1.457 mV (least from
+code 31 to 32).
+
+The box coefficient at tt rises by about 1.1 ppm/C, because the unit's VDS is now the
+difference of two thresholds and moves with temperature. VREF(85 C) less VREF(-20 C) is
+-1.95 mV at 1.8 V, against -1.81 mV before, and the stretch row stays missed and listed.
 
 The 40-sample spread at the slow corner reads 9.27 mV of sigma, against 8.37 mV in the
 record of commit 491c0c1, and its low end is 0.57 mV inside the limit. A 10-sample run
