@@ -51,7 +51,7 @@ The trim cascodes (xuc0 to xuc5) are lvt as well, but their gates are on VGT, th
 line of the regular-threshold unit sources, and not on VBPC. The unit source then keeps
 the difference of the two VSGs as its VDS, about 0.3 V, which follows the unit's own
 threshold over process and temperature, and the cascode takes the rest of VDD less VREF.
-Each cascode has four times the length of the first cut (W = 0.42 um and L = 9.6 um for
+Each cascode is four times longer than before (W = 0.42 um and L = 9.6 um for
 bit 0 up to W = 5.6 um and L = 4 um for bit 5, every bit at the same density), so that
 the unit and the cascode keep about the same margin at the worst corner. VGT already
 carries the gates of 83 unit devices, so the six cascode gates add little to its load,
