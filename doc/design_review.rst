@@ -318,8 +318,12 @@ the kick (doc/notes/kick-once.md).
 Review of the merged re-bias and kick hold
 ------------------------------------------
 
-The design with the re-biased stacks and the kick hold was read as traces of the pulse
-deck and of the loop benches at the crossings. Two of its findings are covered here.
+The repairs of RV8 and RV9 changed the bias of every stack, so the changed plan was
+given to a reviewer who had no part in it, with the specification, before the two were
+merged and landed. The reviewer ran the benches on scratch copies of both changes and of
+their merge at the specification's corners, at the crossings, at trim codes 0, 47 and
+63, with PD pulses of 100 ns to 3 us and with four and forty mismatch samples. The nine
+faults below were found, and the merged design was then repaired.
 
 .. list-table::
    :header-rows: 1
@@ -330,6 +334,24 @@ deck and of the loop benches at the crossings. Two of its findings are covered h
      - Severity
      - Fix
      - Covered by
+   * - MR1
+     - The re-bias without the kick hold locks into a relaxation oscillation after a
+       300 ns PD pulse at ff with high resistance and capacitance, 1.98 V and -20 C.
+       VREF stays at 1.28 to 1.35 V, VBPC near VSS, and the kick fires again about
+       every 6.5 us until the run ends.
+     - fatal
+     - The re-bias lands only together with the kick hold, sized as in MR2, which
+       recovers this case with one kick.
+     - rows kick_once and kick_fires, and make wake-pulses at ff with high resistance
+       and capacitance (records/wake_pulses.toml)
+   * - MR2
+     - The hold device xhv was sized against the first cut's bias diode (W = 2 um,
+       L = 4 um). Against the re-biased diode (W = 64 um, L = 2 um) it sinks about
+       9 nA, the hold does not hold, and the kick fires up to five times after PD
+       pulses with VREF at 1.054 V. kick_once fails at the fast corner and -20 C.
+     - serious
+     - xhv is W = 32 um, L = 2 um, half the width of the bias diode at its length.
+     - rows kick_once and kick_fires, and make wake-pulses
    * - MR3
      - At ff with high resistance and capacitance, 1.98 V and 85 C, VREF peaks 18.4 %
        above its final value after a 300 ns PD pulse, and 14.1 % after the 100 ns pulse
@@ -342,6 +364,32 @@ deck and of the loop benches at the crossings. Two of its findings are covered h
        (doc/notes/wake-overshoot.md). The worst overshoot is 3.84 %.
      - rows wake_peak (wake_pd) and wake_peak_pulses (records/wake_pulses.toml, make
        wake-pulses)
+   * - MR4
+     - At ff, 1.62 V, 85 C and code 63 VREF is 0.857 V, and the trim cascodes on VBPC
+       keep 64 to 108 mV. The headroom bench ran at code 32 alone, where five of the six
+       bits are dumped.
+     - serious
+     - The trim cascodes are gated by VGT, so each unit source keeps the step between
+       the regular and the lvt threshold, and are four times longer. The bench runs
+       codes 0, 32 and 63 and prints the worst. The output cascodes xco and xcc keep
+       134.6 and 131.4 mV at that case and stay open.
+     - row headroom at the slow corner, -20 and 85 C, and the crossing ff_low_supply,
+       listed as open in signoff/pending
+   * - MR5
+     - The hold device of the kick (xhv, gate VBN, drain HK) is in triode by design and
+       failed the headroom row at -49.1 mV at slow and 85 C.
+     - moderate
+     - HK is in the triode list of aroref_bias in the headroom bench.
+     - the tcltest case of the stack selection
+   * - MR6
+     - The untrimmed spread spends the margin that the plan keeps: at the slow corner,
+       1.62 V and 27 C the 40 samples give a sigma of 8.37 mV and 0.7726 to 0.8228 V,
+       against 7.32 mV and 0.7790 V before the re-bias. The quartered op-amp tail moves
+       the lvt mirror load toward weak inversion, which raises its share of the offset.
+     - moderate
+     - See doc/notes/opamp-load-offset.md for the load sizes tried on the re-biased
+       op-amp.
+     - row untrimmed_spread, and the model bench's untrimmed_sigma_mv and yield figures
    * - MR7
      - loop_ctat found a false operating point at ss with low resistance and capacitance
        and 85 C (VREF 1.546 V), and stopped in source stepping at ff with high
@@ -351,3 +399,19 @@ deck and of the loop benches at the crossings. Two of its findings are covered h
        nodesets (doc/notes/false-operating-point.md).
      - rows ptat_loop_phase, ptat_loop_gain, ctat_loop_phase and ctat_loop_gain, and
        both loop benches at the five crossings (records/crossings.toml)
+   * - MR8
+     - Power-down paths whose off devices are all lvt, beyond the legs that the note
+       named: the start-up sense copies, the trim reference, both output copies and the
+       bias seed copy.
+     - minor
+     - No circuit change. The note lists every such path, and the power-down current
+       is 5.66 nA at fast.
+     - row pd_current
+   * - MR9
+     - VBPC takes about 4 us, not about 2 us, to rise from 0.23 to 0.96 V after the
+       wake latch clears (ff with high resistance and capacitance, 85 C), and the PTAT
+       phase margin at ff, 1.62 V and 85 C is 58.4 deg, below the 60 to 75 deg that
+       the note stated.
+     - minor
+     - The note states the simulated figures. No row fails.
+     - rows wake_pd and ptat_loop_phase, and the crossing ff_low_supply
