@@ -86,8 +86,8 @@ aroref_bias is set, so the second stage
 wakes at full strength} 350 380 0 0 0.25 0.25 {}
 T {mirror load} 1000 -200 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1100 0 0 1 {name=l1
-L=10
-W=2
+L=15
+W=1.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -106,8 +106,8 @@ N 1080 -30 1080 -50 {}
 C {devices/lab_pin.sym} 1080 -50 0 1 {name=l14 sig_type=std_logic lab=VDD}
 N 1080 0 1080 -30 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1300 0 0 0 {name=l2
-L=10
-W=2
+L=15
+W=1.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -125,12 +125,14 @@ C {devices/lab_pin.sym} 1280 0 0 0 {name=l16 sig_type=std_logic lab=D1}
 N 1320 -30 1320 -50 {}
 C {devices/lab_pin.sym} 1320 -50 0 1 {name=l17 sig_type=std_logic lab=VDD}
 N 1320 0 1320 -30 {}
-T {long for matching (load offset 0.2 mV)
+T {W/L of 0.1 moves the load toward strong inversion
+at 0.14 uA and cuts its offset at the input; a
+lower W/L slows the wake-up after a short PD pulse;
 lvt keeps D1 above the tail at 1.62 V and -20 C} 1000 90 0 0 0.25 0.25 {}
 T {second stage} 1650 -200 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1700 0 0 0 {name=cs
 L=4
-W=16
+W=14.7
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -148,7 +150,7 @@ C {devices/lab_pin.sym} 1720 -50 0 1 {name=l19 sig_type=std_logic lab=VDD}
 N 1720 0 1720 -30 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1700 200 0 0 {name=nl
 L=2
-W=128
+W=256
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -169,7 +171,9 @@ N 1720 100 1720 170 {}
 C {devices/lab_pin.sym} 1720 100 0 1 {name=l22 sig_type=std_logic lab=VGP}
 T {same current density as the load,
 so D2 = D1 (no systematic offset)} 1860 -20 0 0 0.25 0.25 {}
-T {2.2 uA second-stage load, twice nd} 1860 190 0 0 0.25 0.25 {}
+T {4.4 uA second-stage load, four times nd,
+so that xcs at the density of the load
+still pulls VGP up after a short PD pulse} 1860 190 0 0 0.25 0.25 {}
 T {miller compensation} 2300 -200 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_xhigh_po_1p41.sym} 2400 -20 2 0 {name=rz1
 L=17
@@ -313,8 +317,8 @@ above 1/gm of the second stage, so its
 zero sits near crossover and adds phase lead} 2450 40 0 0 0.25 0.25 {}
 T {Miller 1 pF, top plate on D2, half of
 the first cut's with a quarter of its tail, so the
-PTAT loop crosses over at 0.13 to 0.2 MHz
-with 60 to 75 deg (loop_ptat)} 2720 120 0 0 0.25 0.25 {}
+PTAT loop keeps 71 to 84 deg and at
+least 12.4 dB of gain margin (loop_ptat)} 2720 120 0 0 0.25 0.25 {}
 T {input caps} 3100 -200 0 0 0.3 0.3 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 3200 0 0 0 {name=ca model=cap_mim_m3_1 W=45 L=45 MF=1 spiceprefix=X
 }

@@ -110,3 +110,107 @@ terms of the estimate: the CTAT output copy (2.5 mV at VREF per sigma, CTAT-shap
 turns into slope after trim as the op-amp offset does. The next revision should take
 the 4/20 load together with a start-up that holds the kick through the ramp, and the
 CTAT copy at a larger area.
+
+## The re-biased op-amp
+
+After the re-bias of doc/notes/stack-headroom.md the tail carries 0.28 uA, 0.14 uA a
+side, and the 2/10 load moved towards weak inversion. At the slow corner its gm/Id is
+12.2 at -20 C and 8.7 at 85 C, and its share at the input is 1.44 and 1.32 mV against
+0.61 mV for the pair. The 40-sample untrimmed run at the slow corner and 27 C gave 0.76871
+to 0.82440 V, only 0.7 mV inside the lower limit, and the model bench at tt gave an
+untrimmed sigma of 9.64 mV.
+
+A load of lower W/L and the same area cuts the share, because it moves back towards
+strong inversion. The operating points below are from the loop_ptat deck at the slow
+corner with only the load and xcs changed, xcs at the load's density. The pair spare is
+the drain-source voltage of the input pair above its saturation voltage at -20 C.
+
+| Load W/L (um) | xcs W/L (um) | Share, -20 C (mV) | Share, 85 C (mV) | Load VSG, -20 C (V) | Pair spare (V) |
+|---|---|---|---|---|---|
+| 2/10 | 16/4 | 1.44 | 1.32 | 0.76 | 0.52 |
+| 1/20 | 3.7/4 | 0.85 | 0.76 | 0.90 | 0.37 |
+| 1.5/20 | 5.5/4 | 0.83 | 0.74 | 0.85 | 0.42 |
+| 2/20 | 7.4/4 | 0.80 | 0.72 | 0.82 | 0.45 |
+
+The 1/20 load gives nearly the whole gain without more gate on D1, so both attempts
+take it. A load of lower W/L also sources less current when the pair is overdriven, and
+xcs at its density pulls VGP up more slowly, which is what the wake-up after a short PD
+pulse needs.
+
+Each figure below comes from `signoff sim signoff/aroref.toml BENCH --corner CORNER`
+on the working tree over commit 3f4736b with only aroref_amp changed, extracted core.
+The attempts were not committed on their own.
+
+### Attempt 1
+
+The load at W = 1 um and L = 20 um, xcs at W = 3.7 um and L = 4 um, the second-stage
+load nl unchanged. The untrimmed run gave 0.77734 to 0.81759 V and the model bench 7.28 mV
+of untrimmed sigma with 82.2 % of parts within 50 ppm/C after trim (70.2 % on the
+restored resistor models). The PTAT loop kept 50.8 deg (fast, 85 C) and 19.9 dB (slow,
+-20 C). The attempt was dropped because wake_peak failed at 14.3 % at the fast corner and
+85 C after the 100 ns PD pulse, and wake_pd rose to 17.5 us.
+
+After the pulse the wake latch pumps VBN, and the tail pulls D1 to 0.80 V and D2 to
+0.61 V (1.25 and 1.15 V with the 2/10 load). xcs, a quarter of its old width, takes
+longer to pull VGP up from the kick, so the legs carry too much current for about 1 us.
+Hand runs of the wake_pd deck of that case gave the peak of VREF after the 100 ns pulse
+for other sizes.
+
+| Load W/L (um) | xcs W/L (um) | nl W (um) | Peak after the 100 ns pulse |
+|---|---|---|---|
+| 2/10 | 16/4 | 128 | 2.8 % |
+| 1/20 | 3.7/4 | 128 | 14.3 % |
+| 2/20 | 7.4/4 | 128 | 10.5 % |
+| 1.5/15 | 7.4/4 | 128 | 9.6 % |
+| 1/20 | 7.4/4 | 256 | 9.9 % |
+| 1/20 | 11.1/4 | 384 | 6.8 % |
+| 1/20 | 16/4 | 128 | 5.7 %, VREF 11 mV low |
+
+A wider xcs with the old current leaves D2 away from D1, and the systematic offset moved
+VREF by 11 mV, so xcs keeps the density of the load and the second stage gets more
+current instead.
+
+### Attempt 2
+
+The load at W = 1 um and L = 20 um, xcs at W = 11.1 um and L = 4 um, and nl three times
+wider (W = 384 um), so that the second stage carries three times its current at the
+load's density. The untrimmed run gave 0.77751 to 0.81772 V and the model bench 7.28 mV
+with 81.0 % within 50 ppm/C (72.1 % restored). The PTAT loop kept 77.2 deg and 11.7 dB,
+wake_pd 15.96 us at worst with an overshoot of 6.75 % (fast, 85 C), wake_ramp 14.28 us
+(slow, -20 C), supply_rejection 52.8 dB at slow, and active_current rose to 27.25 uA.
+The attempt was dropped because the PD pulses of the wake_pulses record
+(`signoff sim records/wake_pulses.toml wake_pulses --corner ff_high_rc -j 2 --samples 0`)
+took 20.80 us at 85 C after the 100 ns pulse, against 20 us and the 13.58 us of the
+2/10 load. Hand runs of that deck gave 15.3 us at worst and a 3.3 % overshoot for a
+1.4/14 load with xcs at 14.7/4 and nl at twice its width, and 17.2 us for the 1/20 load
+with four times the second-stage current.
+
+### Attempt 3, kept
+
+The load at W = 1.5 um and L = 15 um (22.5 um² a device, W/L of 0.1), xcs at
+W = 14.7 um and L = 4 um, and nl twice as wide (W = 256 um, four times the bias diode).
+
+| Row | Limit | 2/10 load | Attempt 3 | Run |
+|---|---|---|---|---|
+| untrimmed_spread, mean and 3 sigma (V) | 0.768 to 0.832 | 0.76871 to 0.82440 | 0.77474 to 0.82007 | powerup, slow, 27 C, 40 samples |
+| untrimmed_start | 40 of 40 | 40 of 40 | 40 of 40 | the same run |
+| function_typical (V) | 0.768 to 0.832 | | 0.79996 | the same run |
+| wake_ramp, slow, 27 C (us) | at most 20 | 12.37 | 12.95 | the same run |
+| ptat_loop_phase, worst (deg) | at least 45 | 60.7 | 71.5 (fast, 85 C) | loop_ptat, every corner |
+| ptat_loop_gain, worst (dB) | at least 10 | 15.2 | 12.4 (slow, -20 C) | loop_ptat, every corner |
+| wake_pd, worst (us) | at most 20 | 13.68 | 14.38 (slow, 85 C) | wake_pd, every corner |
+| wake_peak, worst (%) | at most 10 | 2.77 | 5.60 (fast, 85 C) | wake_pd, every corner |
+| kick_once and kick_fires | 1 | 1 | 1 | wake_pd, every corner |
+| wake_pulses, ff_high_rc (us) | at most 20 | 13.58 | 14.51 (85 C) | wake_pulses record, ff_high_rc |
+| wake_peak_pulses, ff_high_rc (%) | at most 10 | 3.84 | 3.83 (85 C) | the same run |
+| supply_rejection (dB) | at least 50 | 53.8 | 53.4 | supply_rejection, slow |
+| active_current (uA) | at most 35 | 21.38 | 24.32 | current, tt |
+| pd_current (nA) | at most 100 | 5.85 | 6.36 | current, fast |
+
+The figures of the 2/10 load are those of doc/notes/wake-overshoot.md (commit dd1f41b,
+the loop benches on commit 416a69e), with the untrimmed run and wake_ramp at 27 C from
+the same note. The second stage costs 2.9 uA more at tt. The model bench, the headroom
+bench, wake_ramp at -20 and 85 C, the CTAT loop, trim, startup and the restored-model
+wake-up were not run on attempt 3. Attempt 2 kept the headroom of the op-amp tail at
+163.1 mV (slow, 85 C), and the input pair keeps 0.37 V to spare at slow and -20 C with
+the 1/20 load, whose VSG is larger than that of the 1.5/15 load.
