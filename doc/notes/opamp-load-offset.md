@@ -209,8 +209,10 @@ W = 14.7 um and L = 4 um, and nl twice as wide (W = 256 um, four times the bias 
 
 The figures of the 2/10 load are those of doc/notes/wake-overshoot.md (commit dd1f41b,
 the loop benches on commit 416a69e), with the untrimmed run and wake_ramp at 27 C from
-the same note. The second stage costs 2.9 uA more at tt. The model bench, the headroom
-bench, wake_ramp at -20 and 85 C, the CTAT loop, trim, startup and the restored-model
-wake-up were not run on attempt 3. Attempt 2 kept the headroom of the op-amp tail at
-163.1 mV (slow, 85 C), and the input pair keeps 0.37 V to spare at slow and -20 C with
-the 1/20 load, whose VSG is larger than that of the 1.5/15 load.
+the same note. The second stage costs 2.9 uA more at tt. Row startup starts at the
+slow corner. Row headroom at the slow corner still fails only on xbias.xhv
+(doc/notes/wake-overshoot.md), and without it the least margins are 168.2 mV (xmir.xpc,
+-20 C) and 163.6 mV (xamp.xtail, 85 C). The input pair keeps 0.37 V to spare at slow and
+-20 C with the 1/20 load (loop_ptat operating point), whose VSG is larger than that of
+the 1.5/15 load. The model bench, wake_ramp at -20 and 85 C, the CTAT loop, trim and the
+restored-model wake-up were not run on attempt 3.
