@@ -169,8 +169,7 @@ Output noise
 
 The output noise of the transistor-level macro, with the drawn core extracted, was run
 once at tt (1.8 V, 27 C) with PD low, code 32 and 10 pF on VREF, by ``make noise``
-(``signoff sim records/noise.toml noise --corner tt``) on the circuits of commit
-f1b6a1f. The run takes about 1.3 s of CPU time in ngspice. No row of the specification
+(``signoff sim records/noise.toml noise --corner tt``) on commit 6008109. No row of the specification
 binds these figures.
 
 .. list-table::
@@ -181,25 +180,28 @@ binds these figures.
      - Value
      - Unit
    * - density at 10 Hz
-     - 8803
+     - 8677
      - nV/rtHz
    * - density at 1 kHz
-     - 1010
+     - 1167
      - nV/rtHz
    * - noise from 0.1 to 10 Hz
-     - 61.11
+     - 59.77
      - uV rms
    * - noise from 10 Hz to 100 kHz
-     - 171.5
+     - 255.3
      - uV rms
    * - share of the res_xhigh_po resistors, 10 Hz to 100 kHz
-     - 10.15
+     - 7.56
      - percent
 
 The densities are interpolated on log axes, and each band is the root of the integrated
-density squared. Below 1 kHz the density falls as flicker noise does. From 10 Hz to
-100 kHz the four devices of the lvt input pair give 43 % of the noise power and Q1 gives
-15 %, because both reach VREF with the op-amp's gain of about seven. Above 100 kHz the
+density squared. Below 1 kHz the density falls as flicker noise does. On the first cut
+(commit f1b6a1f, 171.5 uV rms from 10 Hz to 100 kHz) the four devices of the lvt input
+pair gave 43 % of the noise power from 10 Hz to 100 kHz and Q1 15 %, because both reach
+VREF with the op-amp's gain of about seven. The re-bias of the stacks quartered the
+op-amp's tail current, which raised the input pair's noise, and the breakdown by device
+was not taken again. Above 100 kHz the
 density rolls off with the output pole. ngspice gives the res_xhigh_po body no noise of
 its own, so the run uses a copy of the kit's resistor models in which each body carries
 its thermal noise (doc/notes/silent-poly-bodies.md). The kit models no flicker noise in
@@ -221,7 +223,14 @@ as the fixed copy plus the six binary weights of the trim units steered by TRIM[
 the systematic offsets of the op-amp and the CTAT OTA, the supply slope s, and the
 resistor coefficient as a parameter. Its output is a current into R3 and the output
 capacitance, switched smoothly by PD, so it wakes with the output time constant and no
-event. It is compiled by OpenVAF at each run and never committed in compiled form.
+event. The output turns on with the supply as a smoothstep from vdd_off, where the
+macro's VREF first passes 10 % of its final value on a 100 us supply ramp, to vdd_on,
+where it first comes within 2 % of it, so the model holds no VREF without a supply. The
+supply pin draws the output current, the CTAT leg and supply_ptat times the PTAT leg
+current, which covers the legs, copies, bias and amplifiers, and in power-down the
+leakage pd_current, which the model bench takes from an operating point with PD high
+because the power-down state settles over milliseconds at tt. It is compiled by OpenVAF
+at each run and never committed in compiled form.
 ``make model`` compiles it and runs it alone with its default parameters, which are
 those of a fit at tt.
 
@@ -240,13 +249,14 @@ and the device areas in the netlist, its sensitivity from the model's equation w
 fitted parameters, and its temperature shape from the kind of error: constant for the
 offsets, proportional to T for the PTAT terms, following VEB for the CTAT terms, and
 following VREF for R3. It trims 10000 parts with the model at 27 C and 1.8 V and sweeps
-each from -20 to 85 C. In the CI run of 19f31a6 the largest terms at VREF, for one sigma,
-are the op-amp offset (6.6 mV, constant), the CTAT output copy (2.5 mV, CTAT-shaped) and
-the PTAT output copy (1.9 mV, PTAT-shaped). A PTAT-shaped error is removed by the trim, while a constant or
+each from -20 to 85 C. In the CI run of 6008109 the largest terms at VREF, for one sigma,
+are the op-amp offset (6.9 mV, constant), the PTAT output copy (1.9 mV, PTAT-shaped) and
+R1 (1.6 mV, PTAT-shaped). A PTAT-shaped error is removed by the trim, while a constant or
 CTAT-shaped one becomes slope after trim, at about 4.2 ppm/C per millivolt.
 
-The estimate of the CI run of 19f31a6 is compared with two runs on the transistors
-below. The model bench runs at tt, while the untrimmed_spread row is taken at the slow
+The estimate of the CI run of 6008109 is compared with two runs on the transistors
+below. The trimmed-mismatch run was made on the first cut's bias (commit b5019cd) and was
+not run again after the re-bias of the stacks. The model bench runs at tt, while the untrimmed_spread row is taken at the slow
 corner and 1.62 V.
 
 .. list-table::
@@ -258,37 +268,36 @@ corner and 1.62 V.
      - Transistors
      - Run
    * - untrimmed sigma of VREF
-     - 7.87 mV
-     - 7.32 mV
+     - 8.02 mV
+     - 7.55 mV
      - untrimmed_spread row, 40 samples, slow, 1.62 V, 27 C
    * - parts within 1.6 mV after trim
      - 100 %
      - 20 of 20
      - recorded trimmed-mismatch run, restored models
    * - parts within 50 ppm/C after trim, as simulated
-     - 78.3 %
+     - 78.2 %
      - not run
      -
    * - parts within 50 ppm/C after trim, restored models
-     - 70.5 %
-     - 15 of 20 (75 %)
-     - recorded trimmed-mismatch run, restored models
+     - 70.4 %
+     - 15 of 20 (75 %), first cut
+     - recorded trimmed-mismatch run, restored models, commit b5019cd
 
 The estimate and the runs agree within what 20 or 40 samples can resolve (a share of 75 %
 from 20 samples has a standard error of about 10 %). Where they differ, the estimate
 leaves out the mismatch of the pnp saturation-current slope, of the cascodes and of the
 resistor heads, and adds every term linearly. The untrimmed sigma of the estimate is
-7.87 mV at tt and 8.24 mV at the slow corner (``make model-corners``), 7 % and 13 % above
-the 7.32 mV that the 40 samples give at the slow corner and 27 C. A sigma from 40 samples
-is itself uncertain by about 11 %. At slow the estimate gives 77.5 % of parts within
-50 ppm/C as simulated and 63.1 % on the restored models, and at fast 79.5 % and 76.9 %.
+8.02 mV at tt, 6 % above the 7.55 mV that the 40 samples of the same CI run give at the
+slow corner and 27 C. A sigma from 40 samples is itself uncertain by about 11 %.
+MODEL_CORNERS
 
-The op-amp offset (1.05 mV sigma at its input) is above the 0.7 mV that the plan's budget
-gives it, because the pfet_01v8_lvt mirror load of aroref_amp contributes 0.86 mV. A
-load of W = 4 um and L = 20 um halves that share and raises the estimated yield to
-83.9 % as simulated and 74.6 % on the restored models, but it spends 3.5 us of the
-wake-up margin after a supply ramp at the slow corner. It is not built yet
-(doc/notes/opamp-load-offset.md).
+The op-amp offset (1.10 mV sigma at its input) is above the 0.7 mV that the plan's budget
+gives it, because of the pfet_01v8_lvt mirror load of aroref_amp. The re-bias of the
+stacks quartered the op-amp's tail current and moved the load toward weak inversion,
+which raised its share, so the load is now W = 1.5 um and L = 15 um with the second stage
+at the load's density and twice its current. The sizes tried before and after the
+re-bias are in doc/notes/opamp-load-offset.md.
 
 The recorded trimmed-mismatch run (doc/trimmed_mismatch.md, ``make trimmed-mismatch`` on
 commit b5019cd, extracted core) trims 20 fixed-seed samples at tt and 1.8 V and sweeps
@@ -305,25 +314,32 @@ What ran
    * - Run
      - What it covers
      - Result
-   * - CI, ``bash .ci/run`` in a clean clone of commit 19f31a6, 839 s on eight cores
-       (and of commit e7a2e2c, 615 s, with every figure the same)
+   * - CI, ``bash .ci/run`` in a clean clone of commit 6008109 with an empty HOME, 1169 s
+       on eight cores
      - both configurations in signoff/, every row at tt, slow and fast with the core
-       extracted, the model bench at tt, the planted faults, the tcltest suite
+       extracted, the model bench at tt, the logic and flow benches, the planted faults,
+       the tcltest suite (558 tests)
      - SIGNOFF PASS for aroref_core and for aroref
-   * - crossings, ``make crossings JOBS=4`` on commit 77dcb30
+   * - crossings, ``make crossings`` benches on commit 491c0c1, wake_pd on e764f0f, the
+       loop benches on the tree of dd1f41b
      - the shortest bench of each block at ss with low RC, ff with high RC, ff at 1.62 V,
-       sf and fs at 1.62 V and -20 C (doc/crossings.md)
-     - every row met at every crossing
-   * - trimmed mismatch, ``make trimmed-mismatch`` on commit b5019cd
+       sf and fs at 1.62 V and -20 C (doc/crossings.md); not run again on 6008109
+     - every row met at every crossing except the headroom at ff, 1.62 V, 85 C and
+       code 63 (131.4 mV against 150, open)
+   * - trimmed mismatch, ``make trimmed-mismatch`` on commit b5019cd (first cut's bias)
      - 20 trimmed samples over temperature on the restored resistor models
-     - 15 of 20 at most 50 ppm/C, no row binds it
-   * - wake-up on the restored resistor models, ``make wake-restored`` on commit 77dcb30
+     - 15 of 20 at most 50 ppm/C, no row binds it; not run again
+   * - wake-up on the restored resistor models, ``make wake-restored`` on commit 6008109
      - wake_pd and powerup at the slow corner, -20 and 85 C, held to 17 us
-     - worst 13.32 us after PD falls at -20 C, 10.84 us after the ramp
-   * - the model bench at slow and fast, ``make model-corners`` on commit b5019cd
+     - worst 16.14 us after PD falls at -20 C, 14.91 us after the ramp
+   * - PD pulses of 100 ns to 3 us, ``make wake-pulses`` benches on commit 3f4736b
+     - one kick and the overshoot after each pulse at tt, slow, fast and ff with high RC
+     - one kick everywhere, at most 3.84 % above the final VREF; with the op-amp load of
+       6008109 only ff with high RC ran again (3.83 %)
+   * - the model bench at slow and fast, ``make model-corners`` MODEL_CORNERS_COMMIT
      - the model fitted at each corner against the macro over -20 to 85 C
-     - 0.216 mV at slow and 0.076 mV at fast (0.557 and 0.300 mV restored)
-   * - output noise, ``make noise`` on the circuits of commit f1b6a1f
+     - MODEL_CORNERS_RESULT
+   * - output noise, ``make noise`` on commit 6008109
      - the figures above
      - no limit
 
@@ -332,9 +348,11 @@ benches reduced their traces in ngspice control scripts. Recorded again with the
 reductions, they gave the same figures to the digits shown, as did CI
 (doc/notes/tcl-reduction.md).
 
-Three planted faults are caught: the start-up kick that never fires (row startup), the
-width of the CTAT output copy entered with two digits transposed (row function_typical,
-VREF 0.8429 V at tt against 0.832 V), and one Q2 unit left off E2 in the layout (LVS).
+Four planted faults are caught: the start-up kick that never fires (row startup), the
+width of the CTAT output copy entered with two digits transposed (44.04 um for 40.44 um,
+row function_typical, VREF 0.8430 V at tt against 0.832 V), the chop logic's CHOP
+synchroniser with its second stage bypassed (row logic_bench), and one Q2 unit left off
+E2 in the layout (LVS).
 
 The following did not run:
 
@@ -355,21 +373,28 @@ Misses
      - Figure
      - Reason
    * - tempco_typical (stretch, 25 ppm/C at tt)
-     - 26.0 ppm/C
+     - 27.1 ppm/C
      - The CTAT gain is centred between the coefficient as ngspice simulates it and the
        kit's own resistor coefficient, so that tempco and tempco_resistor_tc both hold at
-       every corner (worst 30.1 ppm/C, slow, 1.62 V, restored). The restored stretch row
-       is met at 20.7 ppm/C (doc/notes/ctat-gain-centring.md). Three recorded attempts.
+       every corner (worst 27.8 ppm/C, slow, 1.62 V, restored). The restored stretch row
+       is met at 23.2 ppm/C (doc/notes/ctat-gain-centring.md). Three recorded attempts,
+       on the first cut; the gain was not centred again after the re-bias.
    * - op-amp offset budget of the plan (no row)
-     - 1.05 mV sigma
-     - The mirror load of aroref_amp contributes 0.86 mV at the input. The sizes tried
-       and their cost in wake-up time are in doc/notes/opamp-load-offset.md.
+     - 1.10 mV sigma
+     - The mirror load of aroref_amp gives most of it. The sizes tried and their cost
+       in wake-up time are in doc/notes/opamp-load-offset.md.
+   * - headroom at ff, 1.62 V, 85 C (the project's own crossing row)
+     - 131.4 mV
+     - At code 63 the output cascodes xcc and xco keep 131.4 and 134.6 mV against 150.
+       No size on VBPC keeps both them and their lvt sources at 150 mV; they need a gate
+       line of their own (doc/notes/stack-headroom.md). Listed in signoff/pending.
 
 Release check
 -------------
 
 ``signoff run signoff/aroref.toml --release`` and ``signoff run signoff/aroref_core.toml
---release`` were run once, in the clean clone of commit e7a2e2c that CI had just built,
+--release`` were run once, in the clean clone of commit e7a2e2c that CI had just built
+(they were not run on commit 6008109, where signoff/pending still lists open items),
 with an empty HOME. Their check lines were:
 
 ::

@@ -5,12 +5,12 @@ module aroref(VDD, VSS, PD, TRIM0, TRIM1, TRIM2, TRIM3, TRIM4, TRIM5, VREF);
     inout VDD, VSS, PD, TRIM0, TRIM1, TRIM2, TRIM3, TRIM4, TRIM5, VREF;
     electrical VDD, VSS, PD, TRIM0, TRIM1, TRIM2, TRIM3, TRIM4, TRIM5, VREF;
 
-    // defaults are the fit that the model bench recorded at tt and 1.8 V with the extracted core;
-    // tc1 and tc2 stay zero as ngspice simulates res_xhigh_po, and the fit on the restored
-    // models gave tc1 = -2.455e-3 and tc2 = 2.587e-6
+    // defaults are the fit that the model bench recorded at tt and 1.8 V with the extracted core,
+    // CI run of commit 6008109; tc1 and tc2 stay zero as ngspice simulates res_xhigh_po, and the
+    // fit on the restored models gave tc1 = -2.455e-3 and tc2 = 2.588e-6
 
     // resistors, body coefficient about tnom
-    parameter real r1 = 24423.1 from (0:inf);
+    parameter real r1 = 24423.4 from (0:inf);
     parameter real r2 = 244275 from (0:inf);
     parameter real r3 = 158778 from (0:inf);
     parameter real tc1 = 0.0;
@@ -20,49 +20,49 @@ module aroref(VDD, VSS, PD, TRIM0, TRIM1, TRIM2, TRIM3, TRIM4, TRIM5, VREF);
     // emitter-base voltage of Q1 at the PTAT current
     parameter real t0 = 300.15 from (0:inf);
     parameter real vg0 = 1.1114 from (0:inf);
-    parameter real veb0 = 0.700591 from (0:inf);
-    parameter real eta = 5.52742;
+    parameter real veb0 = 0.700592 from (0:inf);
+    parameter real eta = 5.52754;
 
     // PTAT core: delta VEB over VT ln 8, and the op-amp offset at A
-    parameter real ptat_gain = 1.01264 from (0:inf);
-    parameter real ptat_gain_tc = 2.72577e-05;
-    parameter real amp_offset = 8.83148e-05;
-    parameter real amp_offset_slope = -1.00653e-07;
-    parameter real amp_offset_curve = -7.73005e-09;
+    parameter real ptat_gain = 1.01265 from (0:inf);
+    parameter real ptat_gain_tc = 2.72554e-05;
+    parameter real amp_offset = -4.57145e-05;
+    parameter real amp_offset_slope = 7.08258e-08;
+    parameter real amp_offset_curve = -6.98756e-11;
 
     // CTAT generator: offset of Z against A
-    parameter real ctat_offset = 0.000223162;
-    parameter real ctat_offset_slope = 4.62331e-06;
-    parameter real ctat_offset_curve = -9.05952e-09;
+    parameter real ctat_offset = -0.000493789;
+    parameter real ctat_offset_slope = 5.44645e-06;
+    parameter real ctat_offset_curve = 9.2221e-09;
 
     // output copies in units of the PTAT and CTAT leg currents
-    parameter real ptat_copy = 0.834478 from [0:inf);
-    parameter real ptat_copy_tc = 1.68086e-06;
-    parameter real ctat_copy = 1.0109 from [0:inf);
-    parameter real ctat_copy_tc = 8.86279e-07;
+    parameter real ptat_copy = 0.83391 from [0:inf);
+    parameter real ptat_copy_tc = 2.90972e-06;
+    parameter real ctat_copy = 1.01049 from [0:inf);
+    parameter real ctat_copy_tc = 1.56325e-06;
 
     // trim units steered by each bit, in units of the PTAT leg current
-    parameter real weight0 = 0.00413714 from [0:inf);
-    parameter real weight1 = 0.00826845 from [0:inf);
-    parameter real weight2 = 0.0165306 from [0:inf);
-    parameter real weight3 = 0.0330532 from [0:inf);
-    parameter real weight4 = 0.0661014 from [0:inf);
-    parameter real weight5 = 0.132197 from [0:inf);
-    parameter real weight_tc = -0.000154244;
+    parameter real weight0 = 0.00411881 from [0:inf);
+    parameter real weight1 = 0.00823689 from [0:inf);
+    parameter real weight2 = 0.0164746 from [0:inf);
+    parameter real weight3 = 0.0329432 from [0:inf);
+    parameter real weight4 = 0.0658741 from [0:inf);
+    parameter real weight5 = 0.131716 from [0:inf);
+    parameter real weight_tc = -0.000144117;
 
     // supply slope, output capacitance inside the macro, logic threshold
     parameter real vdd0 = 1.8;
-    parameter real supply_slope = 0.000164811;
-    parameter real cout = 7.70007e-14 from [0:inf);
+    parameter real supply_slope = 0.000480702;
+    parameter real cout = 8.90023e-14 from [0:inf);
     parameter real threshold = 0.5 from (0:1);
     parameter real sharpness = 0.03 from (0:inf);
 
     // the output turns on from vdd_off to vdd_on, and the supply current is the CTAT leg,
     // the rest in units of the PTAT leg current, and the leakage in power-down at vdd0
-    parameter real vdd_off = 1.09835 from (0:inf);
-    parameter real vdd_on = 1.32394 from (0:inf);
-    parameter real supply_ptat = 6.3889 from [0:inf);
-    parameter real pd_current = 1.31214e-10 from [0:inf);
+    parameter real vdd_off = 1.1054 from (0:inf);
+    parameter real vdd_on = 1.30227 from (0:inf);
+    parameter real supply_ptat = 7.35832 from [0:inf);
+    parameter real pd_current = 1.81934e-10 from [0:inf);
 
     real temp_k, dt, vt, rfactor, res1, res2, res3;
     real veb, iptat, ictat, share, vtarget, enable;

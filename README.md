@@ -43,108 +43,110 @@ runs at, and it carries the 64-code trim sweep and the trim-yield estimate.
 ## Results
 
 The figures below come from one CI run of `bash .ci/run` in a clean clone of commit
-19f31a6 with an empty HOME (`signoff run` on both configurations in signoff/, 839 s on
-eight cores, last lines SIGNOFF PASS for aroref_core and SIGNOFF PASS for aroref), which
-gave every figure of the earlier run of commit e7a2e2c (615 s) to the last digit. The
-rows of signoff/aroref.toml are simulated with the core drawn and extracted
-(layout/aroref_core.tcl) and the other five cells as schematic netlists, at the tt, slow
-(ss, 1.62 V, -20 C) and fast (ff, 1.98 V, 85 C) corners; the core row comes from
-signoff/aroref_core.toml on the extracted core alone. The worst value over the corners,
-supplies, temperatures and samples that each row names is given.
+6008109 with an empty HOME on eight cores (1169 s, last lines SIGNOFF PASS for
+aroref_core and SIGNOFF PASS for aroref). The rows of signoff/aroref.toml are simulated
+with the core drawn and extracted (layout/aroref_core.tcl) and the other five cells as
+schematic netlists, at the tt, slow (ss, 1.62 V, -20 C) and fast (ff, 1.98 V, 85 C)
+corners; the core row comes from signoff/aroref_core.toml on the extracted core alone.
+The worst value over the corners, supplies, temperatures and samples that each row names
+is given. doc/results.rst holds the locked rows of the same run, generated.
 
 | Row | Limit | Worst | Where | Source | Status |
 |---|---|---|---|---|---|
-| VREF at code 32, typical | 0.768 to 0.832 V | 0.8022 V | tt | extracted core | met |
-| VREF at code 32, every corner | 0.752 to 0.848 V | 0.8022 V (least 0.8001 V) | fast | extracted core | met |
-| untrimmed VREF, mean and 3 sigma of 40 samples | 0.768 to 0.832 V | 0.7790 to 0.8230 V | slow, 27 C | extracted core | met |
+| VREF at code 32, typical | 0.768 to 0.832 V | 0.8020 V | tt | extracted core | met |
+| VREF at code 32, every corner | 0.752 to 0.848 V | 0.7994 V (highest 0.8024 V) | slow | extracted core | met |
+| untrimmed VREF, mean and 3 sigma of 40 samples | 0.768 to 0.832 V | 0.7746 to 0.8199 V | slow, 27 C | extracted core | met |
 | every mismatch sample starts | 40 of 40 | 40 of 40 | slow, 27 C | extracted core | met |
-| trim error after the code search | at most 1.6 mV | 0.71 mV | tt, 27 C, 1.8 V | extracted core | met |
-| box temperature coefficient after trim | at most 50 ppm/C | 26.0 ppm/C | tt, 1.8 V | extracted core | met |
-| box temperature coefficient at typical (stretch) | at most 25 ppm/C | 26.0 ppm/C | tt | extracted core | missed, in signoff/pending |
-| box coefficient with the resistor coefficient restored | at most 50 ppm/C | 30.1 ppm/C | slow, 1.62 V | extracted core | met |
-| the same at typical (stretch) | at most 25 ppm/C | 20.7 ppm/C | tt | extracted core | met |
-| DC supply rejection, 1.62 to 1.98 V | at least 50 dB | 61.1 dB | slow | extracted core | met |
-| mean shift, 200 mVpp at 10 MHz on VDD | at most 5 mV | 0.19 mV | slow | extracted core | met |
-| mean shift, 200 mVpp at 100 MHz on VDD (stretch) | at most 5 mV | 0.20 mV | slow | extracted core | met |
-| wake-up after PD falls, and after a 1 us PD pulse | at most 20 us | 11.75 us | slow, -20 C | extracted core | met |
-| wake-up after a 10 us supply ramp | at most 20 us | 9.22 us | slow, -20 C | extracted core | met |
-| active supply current | at most 35 uA | 22.2 uA | tt | extracted core | met |
-| power-down supply current | at most 100 nA | 0.72 nA | fast | extracted core | met |
-| PTAT loop phase margin | at least 45 deg | 55.7 deg | fast, 85 C | extracted core | met |
-| PTAT loop gain margin | at least 10 dB | 16.9 dB | slow, -20 C | extracted core | met |
-| CTAT loop phase margin | at least 45 deg | 67.7 deg | fast, -20 C | extracted core | met |
-| CTAT loop gain margin | at least 10 dB | 13.4 dB | fast, -20 C | extracted core | met |
+| trim error after the code search | at most 1.6 mV | 0.72 mV | fast, 27 C, 1.8 V | extracted core | met |
+| box temperature coefficient after trim | at most 50 ppm/C | 27.7 ppm/C | tt, 1.98 V | extracted core | met |
+| box temperature coefficient at typical (stretch) | at most 25 ppm/C | 27.1 ppm/C | tt | extracted core | missed, in signoff/pending |
+| box coefficient with the resistor coefficient restored | at most 50 ppm/C | 27.8 ppm/C | slow, 1.62 V | extracted core | met |
+| the same at typical (stretch) | at most 25 ppm/C | 23.2 ppm/C | tt | extracted core | met |
+| DC supply rejection, 1.62 to 1.98 V | at least 50 dB | 53.9 dB | slow | extracted core | met |
+| mean shift, 200 mVpp at 10 MHz on VDD | at most 5 mV | 0.27 mV | slow | extracted core | met |
+| mean shift, 200 mVpp at 100 MHz on VDD (stretch) | at most 5 mV | 0.35 mV | slow | extracted core | met |
+| wake-up after PD falls, and after PD pulses of 1 us and 100 ns | at most 20 us | 14.41 us | slow, -20 C | extracted core | met |
+| wake-up after a 10 us supply ramp | at most 20 us | 13.40 us | slow, -20 C | extracted core | met |
+| active supply current | at most 35 uA | 24.3 uA | tt | extracted core | met |
+| power-down supply current | at most 100 nA | 6.4 nA | fast | extracted core | met |
+| PTAT loop phase margin | at least 45 deg | 71.8 deg | fast, 85 C | extracted core | met |
+| PTAT loop gain margin | at least 10 dB | 12.5 dB | slow, -20 C | extracted core | met |
+| CTAT loop phase margin | at least 45 deg | 68.5 deg | fast, -20 C | extracted core | met |
+| CTAT loop gain margin | at least 10 dB | 14.4 dB | fast, -20 C | extracted core | met |
 | start-up on a 1 ms supply ramp | starts | starts | every corner, -20 and 85 C | extracted core | met |
 | core balance current, equal currents into A and B | 1.3 to 4 uA | 1.63 to 3.14 uA | slow to fast | extracted core alone | met |
-| model against the extracted macro, -20 to 85 C | at most 1 mV | 0.153 mV | tt | model against extracted core | met |
+| model against the extracted macro, -20 to 85 C | at most 1 mV | 0.086 mV | tt | model against extracted core | met |
+| chop logic: failures of the self-checking bench, unknown outputs after reset | 0 | 0, 0 | Icarus | RTL | met |
+| chop logic: worst setup or hold slack, 5 % derate | at least 0 ns | 0.601 ns slow, 0.156 ns fast | OpenROAD | routed logic | met |
+| chop logic: routing, DRC and antenna violations | 0 | 0 | OpenROAD, KLayout | routed logic | met |
+| stack headroom, VDS less VDSAT, worst of codes 0, 32 and 63 (the project's own row) | at least 150 mV | 163.6 mV | slow, 85 C | extracted core | met |
+| start-up kicks after each PD fall and pulse (the project's own rows) | exactly 1 | 1 | every corner, -20 and 85 C | extracted core | met |
+| VREF above its final value after PD falls and pulses (the project's own row) | at most 10 % | 4.43 % | fast, 85 C | extracted core | met |
 
 The drawn core is 82.34 by 63.00 um (5195.3 um², a figure of the same run that binds
 nothing), passes DRC in KLayout and Magic and matches its schematic in LVS, and the
-planted layout fault (tests/faults/, one Q2 unit left off E2) is caught by LVS.
-The trim code is searched at 27 C and 1.8 V by each trim and tempco run. The two box
-coefficient rows are set against each other: ngspice drops the body temperature
-coefficient of res_xhigh_po, the kit's own coefficient tilts VREF the other way, and
-the CTAT gain is centred between the two (doc/notes/ctat-gain-centring.md, three
-recorded attempts), which leaves the typical stretch row as simulated 1.0 ppm/C over.
-The two planted circuit faults are caught in the same run: the start-up kick that never
-fires fails row startup, and the width of the CTAT output copy with two digits
-transposed (22.02 um for 20.22 um) puts VREF at 0.8429 V at tt and fails
-function_typical.
+planted layout fault (tests/faults/, one Q2 unit left off E2) is caught by LVS. The
+three planted faults of aroref are caught in the same run: the start-up kick that never
+fires fails row startup, the width of the CTAT output copy entered with two digits
+transposed (44.04 um for 40.44 um) fails function_typical (0.8430 V at tt in a
+`signoff sim` of the patched tree), and the chop logic's synchroniser with its second
+stage bypassed fails logic_bench.
 
-The model bench of the same run, at tt, fits the model from block runs and puts it
-within 0.153 mV of the extracted macro over -20 to 85 C at code 31, and within 0.429 mV
-with the resistor coefficient restored in both. From the model the trim spans -46.7 to
-+45.3 mV about code 32 in steps of 1.452 to 1.463 mV, every step positive. Its
-trim-yield estimate gives every part within 1.6 mV after trim and 78.3 % within
-50 ppm/C (70.5 % on the restored resistor models), set mostly by the op-amp offset
-(doc/datasheet.rst, Model, and doc/notes/opamp-load-offset.md).
+Every stack device keeps its 150 mV because the cascodes are lvt and biased by a
+wide-swing replica of the PTAT source, the sinks on VBN run in weak inversion and the
+trim cascodes take their gate from the trim units' own gate line
+(doc/notes/stack-headroom.md). The start-up kick is held released by a settled VBN once
+the wake latch has cleared, so it fires once after every PD fall and every PD pulse
+(doc/notes/kick-once.md), and its CTAT sense copy is short, so VGC is not pulled past its
+final value (doc/notes/wake-overshoot.md). The re-bias put the lvt load of the op-amp
+closer to weak inversion, which raised its share of the offset, so the load is 1.5 by
+15 um with a second stage of twice the current (doc/notes/opamp-load-offset.md). These
+repairs and their review are in doc/design_review.rst (RV8 to RV11, MR1 to MR9). They
+cost margin elsewhere: against the CI run of commit 19f31a6 supply rejection fell from
+61.1 to 53.9 dB, the wake-up after PD from 11.75 to 14.41 us, the PTAT gain margin from
+16.9 to 12.5 dB, and the active current rose from 22.2 to 24.3 uA.
+
+The model bench of the same run, at tt, puts the model within 0.086 mV of the extracted
+macro over -20 to 85 C at code 31, and within 0.516 mV with the resistor coefficient
+restored in both. From the model the trim spans -46.7 to +45.2 mV about code 32 in steps
+of 1.442 to 1.460 mV, every step positive. Its trim-yield estimate gives every part
+within 1.6 mV after trim and 78.2 % within 50 ppm/C (70.4 % on the restored resistor
+models), with an untrimmed sigma of 8.02 mV, set mostly by the op-amp offset. The model
+turns on with the supply between 1.10 and 1.32 V as fitted at tt and holds VREF at 0 V
+with a 0.5 V supply. It draws 24.33 uA against the macro's 24.32 uA, and wakes 7.66 us
+after a 10 us supply ramp reaches 1.62 V, against 10.53 us for the macro, because it has
+no start-up sequence before its output settles.
 
 Recorded runs outside CI:
 
-- Crossings (doc/crossings.md, the benches of `make crossings` on the design of commit
-  491c0c1, loop decks of commit 0bb293d): the shortest bench of each block at five
-  crossings of process, resistors and capacitors, supply and temperature (ss with low RC
-  at 1.62 V and -20 C, ff with high RC at 1.98 V and 85 C, ff at 1.62 V and 85 C, sf and
-  fs at 1.62 V and -20 C), extracted core, and the stack headroom at ff, 1.62 V and
-  85 C (160.9 mV against 150 at code 32). Every row is met at every crossing. The
-  headroom bench now takes the worst of codes 0, 32 and 63, and at that crossing gives
-  131.4 mV at code 63 in the output cascodes on commit 39b5c13, an open item
-  (doc/notes/stack-headroom.md).
-- Trimmed mismatch (doc/trimmed_mismatch.md, `make trimmed-mismatch` on commit b5019cd,
-  extracted core): 20 fixed-seed samples at tt and 1.8 V, each trimmed at 27 C and swept
-  from -20 to 85 C on the restored resistor models. All 20 trim within 1.6 mV (worst
-  0.74 mV); 15 of 20 are at most 50 ppm/C, and the worst is 87.8 ppm/C at code 40.
-  Samples trimmed far from the nominal code tilt most (doc/notes/ctat-gain-centring.md).
-  No row of the specification binds this run. The model's estimate at tt is 70.5 % on
-  the restored models.
-- Wake-up on the restored resistor models (`make wake-restored` on commit 77dcb30,
-  records/restored.toml, doc/notes/wake-up-time.md, extracted core): wake_pd and powerup
-  at the slow corner, -20 and 85 C, held to 17 us. The worst is 13.32 us after PD falls
-  at -20 C, and 10.84 us after the supply ramp.
-- Model at the slow and fast corners (`make model-corners` on commit b5019cd): the model
-  is within 0.216 mV of the extracted macro at slow and 0.076 mV at fast over -20 to
-  85 C (0.557 and 0.300 mV with the resistor coefficient restored), and every step of
-  the 64-code sweep is positive at both.
-- Output noise (`make noise` on the circuits of commit f1b6a1f, unchanged since): at tt
-  8.8 uV/rtHz at 10 Hz, 1.0 uV/rtHz at 1 kHz, 61 uV rms from 0.1 to 10 Hz and 172 uV rms
-  from 10 Hz to 100 kHz. No row binds it (doc/datasheet.rst, Output noise).
+- Wake-up on the restored resistor models (`make wake-restored` on commit 6008109,
+  records/restored.toml, extracted core): wake_pd and powerup at the slow corner, -20
+  and 85 C, held to 17 us. The worst is 16.14 us after PD falls at -20 C, and 14.91 us
+  after the supply ramp. The margin is thin (13.32 us on the first cut).
+- Output noise (`make noise` on commit 6008109): at tt 8.7 uV/rtHz at 10 Hz,
+  1.2 uV/rtHz at 1 kHz, 59.8 uV rms from 0.1 to 10 Hz and 255 uV rms from 10 Hz to
+  100 kHz (172 uV rms on the first cut). No row binds it (doc/datasheet.rst, Output
+  noise).
+- Model at the slow and fast corners (`make model-corners`): see doc/datasheet.rst,
+  Model, for the run and its commit.
+- Crossings (doc/crossings.md): recorded on the re-biased design of commit 491c0c1, with
+  wake_pd on commit e764f0f; the loop benches ran again at the five crossings with their
+  operating point from a transient on the tree of commit dd1f41b
+  (doc/notes/false-operating-point.md). They were not run again on commit 6008109, after the trim cascodes, the short CTAT sense
+  copy and the op-amp load changed. At ff, 1.62 V and 85 C the headroom bench gives
+  131.4 mV at code 63 in the output cascodes xcc and xco (commit 39b5c13), an open item
+  in signoff/pending (doc/notes/stack-headroom.md).
+- PD pulses of 100 ns to 3 us (`make wake-pulses`, records/wake_pulses.toml): one kick
+  after every pulse and at most 3.84 % overshoot at tt, slow, fast and ff with high
+  resistance and capacitance, at -20 and 85 C, on commit 3f4736b; with the op-amp load
+  of commit 6008109 only the ff case with high resistance and capacitance ran again
+  (14.51 us, 3.83 %, doc/notes/opamp-load-offset.md).
+- Trimmed mismatch (doc/trimmed_mismatch.md, `make trimmed-mismatch` on commit b5019cd):
+  15 of 20 trimmed samples at most 50 ppm/C on the restored resistor models. This ran on
+  the first cut's bias and was not run again.
 
-In the CI run VREF does not rise above its final value after PD falls, after the 1 us PD
-pulse or after the supply ramp (wake_pd and powerup print vref_peak_v), and in the crossing
-and restored-model runs above it peaks at most 1.6 % above it (fs, 1.62 V, -20 C, after
-the ramp). After short PD pulses at ff with high resistance and capacitance, 1.98 V and
--20 C, the start-up kick fired twice and VREF peaked up to 5.3 % above its final value.
-The kick is now held released by a settled VBN once the wake latch has cleared, wake_pd
-adds a 100 ns pulse and counts the kicks after each PD fall, and rows kick_once and
-kick_fires hold the count to one. `make wake-pulses` records pulses of 100 ns to 3 us,
-and on the 10 us ramp at fs, 1.62 V and -20 C the kick still fires twice, which no row
-covers, and VREF now peaks 2.9 % above its final value there (doc/notes/kick-once.md).
-After the stack re-bias VREF peaked up to 18.4 % above its final value after short PD
-pulses, because the CTAT kick pulled VGC far past its final value before its long sense
-copy saw any current. The sense copy is now short, wake_pd and wake_pulses print the
-worst overshoot in percent (vref_peak_pct), and rows wake_peak and wake_peak_pulses
-hold it to 10 %. It is at most 3.84 % at tt, slow, fast and ff with high resistance and
-capacitance, at -20 and 85 C (commit dd1f41b, doc/notes/wake-overshoot.md).
+On the 10 us ramp at fs, 1.62 V and -20 C the kick still fires twice, which no row
+covers (doc/notes/kick-once.md).
 
 ## Use
 

@@ -42,8 +42,11 @@ diode (0.28 uA), so that the lvt pair in the core, which is drawn and keeps its 
 needs less VGS. The second stage is four times wider (W = 16 um), so that it runs at
 the density of the mirror load and D2 stays at D1. With a quarter of the tail the
 Miller capacitor is halved to 1 pF and the nulling resistor doubled (14 segments of the
-1.41 um poly), which keeps the PTAT loop at 60 to 75 deg and the wake-up near its old
-time. The CTAT OTA pair keeps its area at W = 40 um and L = 2 um, which lowers its VGS
+1.41 um poly), which kept the PTAT loop at 58 to 77 deg and the wake-up near its old
+time. The mirror load and the second stage were later resized for the load's share of
+the offset (doc/notes/opamp-load-offset.md, the load at 1.5/15 and xcs at 14.7/4 with
+twice the second-stage current), which puts the PTAT loop at 71.8 to 83.9 deg and at
+least 12.5 dB in the CI run of commit 6008109. The CTAT OTA pair keeps its area at W = 40 um and L = 2 um, which lowers its VGS
 by about 0.1 V, its mirror load is W = 4 um, and its tail is half of the diode
 (0.55 uA), because the wider pair and the wider CTAT sources raised the CTAT loop gain.
 
