@@ -290,7 +290,9 @@ leaves out the mismatch of the pnp saturation-current slope, of the cascodes and
 resistor heads, and adds every term linearly. The untrimmed sigma of the estimate is
 8.02 mV at tt, 6 % above the 7.55 mV that the 40 samples of the same CI run give at the
 slow corner and 27 C. A sigma from 40 samples is itself uncertain by about 11 %.
-MODEL_CORNERS
+At the slow corner (``make model-corners`` on commit 37b32ac, the circuits of 6008109)
+the estimate gives an untrimmed sigma of 8.48 mV, 78.5 % of parts within 50 ppm/C as
+simulated and 60.3 % on the restored models, and at fast 7.56 mV, 76.7 % and 80.9 %.
 
 The op-amp offset (1.10 mV sigma at its input) is above the 0.7 mV that the plan's budget
 gives it, because of the pfet_01v8_lvt mirror load of aroref_amp. The re-bias of the
@@ -336,9 +338,9 @@ What ran
      - one kick and the overshoot after each pulse at tt, slow, fast and ff with high RC
      - one kick everywhere, at most 3.84 % above the final VREF; with the op-amp load of
        6008109 only ff with high RC ran again (3.83 %)
-   * - the model bench at slow and fast, ``make model-corners`` MODEL_CORNERS_COMMIT
+   * - the model bench at slow and fast, ``make model-corners`` on commit 37b32ac (the circuits of 6008109)
      - the model fitted at each corner against the macro over -20 to 85 C
-     - MODEL_CORNERS_RESULT
+     - 0.190 mV at slow and 0.108 mV at fast (0.670 and 0.428 mV restored), every step of the 64-code sweep positive
    * - output noise, ``make noise`` on commit 6008109
      - the figures above
      - no limit

@@ -127,8 +127,10 @@ Recorded runs outside CI:
   1.2 uV/rtHz at 1 kHz, 59.8 uV rms from 0.1 to 10 Hz and 255 uV rms from 10 Hz to
   100 kHz (172 uV rms on the first cut). No row binds it (doc/datasheet.rst, Output
   noise).
-- Model at the slow and fast corners (`make model-corners`): see doc/datasheet.rst,
-  Model, for the run and its commit.
+- Model at the slow and fast corners (`make model-corners` on commit 37b32ac, the
+  circuits of 6008109): the model is within 0.190 mV of the extracted macro at slow and
+  0.108 mV at fast over -20 to 85 C (0.670 and 0.428 mV with the resistor coefficient
+  restored), and every step of the 64-code sweep is positive at both.
 - Crossings (doc/crossings.md): recorded on the re-biased design of commit 491c0c1, with
   wake_pd on commit e764f0f; the loop benches ran again at the five crossings with their
   operating point from a transient on the tree of commit dd1f41b
