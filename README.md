@@ -44,7 +44,9 @@ runs at, and it carries the 64-code trim sweep and the trim-yield estimate.
 
 The figures below come from one CI run of `bash .ci/run` in a clean clone of commit
 6008109 with an empty HOME on eight cores (1169 s, last lines SIGNOFF PASS for
-aroref_core and SIGNOFF PASS for aroref). The rows of signoff/aroref.toml are simulated
+aroref_core and SIGNOFF PASS for aroref). A second run on commit b9c6f85, which changed
+only documents and the model's default parameters, passed in 1114 s with every figure
+the same. The rows of signoff/aroref.toml are simulated
 with the core drawn and extracted (layout/aroref_core.tcl) and the other five cells as
 schematic netlists, at the tt, slow (ss, 1.62 V, -20 C) and fast (ff, 1.98 V, 85 C)
 corners; the core row comes from signoff/aroref_core.toml on the extracted core alone.
