@@ -18,11 +18,11 @@ proc near {expected actual} {
 customMatch near near
 
 test slack-slow-report {the worse of setup and hold in a real slow-corner log} -body {
-    flow::worst_slack [slurp tests/fixtures/logic/timing_slow.log]
+    flow::worst_slack [slurp tests/fixtures/logic/timing_slow.txt]
 } -match near -result {0.6362 1e-9}
 
 test slack-fast-report {the worse of setup and hold in a real fast-corner log} -body {
-    flow::worst_slack [slurp tests/fixtures/logic/timing_fast.log]
+    flow::worst_slack [slurp tests/fixtures/logic/timing_fast.txt]
 } -match near -result {0.1688 1e-9}
 
 test slack-setup-worse {setup worse than hold} -body {
@@ -78,7 +78,7 @@ test drc-empty {an empty count fails} -body {
 } -returnCodes error -result {the DRC count is not a count: ""}
 
 test antenna-real {net and pin counts of a real log} -body {
-    flow::antenna_violations [slurp tests/fixtures/logic/final_antennas.log]
+    flow::antenna_violations [slurp tests/fixtures/logic/final_antennas.txt]
 } -result 0
 
 test antenna-sum {net and pin violations add} -body {
@@ -90,7 +90,7 @@ test antenna-missing {a log without the pin count fails} -body {
 } -returnCodes error -result {expected one count of antenna pin violations, found 0}
 
 test divider-real {ratio, duty, latency and first delay of the routed netlist's run} -body {
-    set divider [flow::divider [slurp tests/fixtures/logic/chop_divide.log]]
+    set divider [flow::divider [slurp tests/fixtures/logic/chop_divide.txt]]
     lmap name {ratio duty latency first} {format %.3f [dict get $divider $name]}
 } -result {2.000 0.500 3.873 1.000}
 

@@ -12,7 +12,7 @@ proc slurp {path} {
 }
 
 test figures-real {the end of a real run} -body {
-    logic::figures [slurp tests/fixtures/logic/vvp.log]
+    logic::figures [slurp tests/fixtures/logic/vvp.txt]
 } -result {failures 0 reset_unknowns 0}
 
 test figures-counts {counts other than zero are kept apart} -body {
