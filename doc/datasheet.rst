@@ -87,8 +87,10 @@ Operating conditions
      - -20 to 85 C
      -
    * - load on VREF
-     - up to 10 pF
-     - no DC load
+     - 10 pF
+     - no DC load; with a lighter load VREF rises far above its final value after PD
+       falls and after power-up, and with no load the wake-up peak row (wake_peak, VREF
+       above its final value after PD falls and pulses) fails
    * - trim code
      - 0 to 63
      - about 1.55 mV a code, -49.6 to +48 mV about code 32

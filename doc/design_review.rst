@@ -314,6 +314,12 @@ the kick (doc/notes/kick-once.md).
      - minor
      - The powerup target draws the core first.
      - both README commands in a fresh clone with an empty HOME before each landing
+   * - RV12
+     - The documents allowed loads up to 10 pF; with no load VREF rises far above its
+       final value after PD falls, failing wake_peak.
+     - minor
+     - README and datasheet state 10 pF on VREF.
+     - row wake_peak (10 pF on VREF)
 
 Review of the merged re-bias and kick hold
 ------------------------------------------

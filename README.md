@@ -38,7 +38,7 @@ runs at, and it carries the 64-code trim sweep and the trim-yield estimate.
 | VSS | ground | shared with the buck converter |
 | PD | input | power-down, active high |
 | TRIM0 to TRIM5 | input | trim code, binary, TRIM5 is the MSB; code 32 is untrimmed |
-| VREF | output | 0.8 V behind about 160 kOhm, up to 10 pF, no DC load |
+| VREF | output | 0.8 V behind about 160 kOhm, 10 pF, no DC load |
 
 ## Results
 
@@ -83,7 +83,7 @@ is given. doc/results.rst holds the locked rows of the same run, generated.
 | chop logic: routing, DRC and antenna violations | 0 | 0 | OpenROAD, KLayout | routed logic | met |
 | stack headroom, VDS less VDSAT, worst of codes 0, 32 and 63 (the project's own row) | at least 150 mV | 163.6 mV | slow, 85 C | extracted core | met |
 | start-up kicks after each PD fall and pulse (the project's own rows) | exactly 1 | 1 | every corner, -20 and 85 C | extracted core | met |
-| VREF above its final value after PD falls and pulses (the project's own row) | at most 10 % | 4.43 % | fast, 85 C | extracted core | met |
+| VREF above its final value after PD falls and pulses, with 10 pF on VREF (the project's own row) | at most 10 % | 4.43 % | fast, 85 C | extracted core | met |
 
 The drawn core is 82.34 by 63.00 um (5195.3 um², a figure of the same run that binds
 nothing), passes DRC in KLayout and Magic and matches its schematic in LVS, and the
